@@ -1,0 +1,77 @@
+"""Command-bench plumbing"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build" / "cosim" / "huscal_cosim.so"
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open|undefined parameter|could not find|no such", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"[{Path(sys.argv[0]).stem}] {message}", file=sys.stderr, flush=True)
+
+
+def setting(name):
+    """A SIGNOFF_ variable; a bench run outside signoff has no corner and stops here."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff sim or signoff run")
+    return value
+
+
+def corner():
+    return {
+        "name": setting("CORNER"),
+        "vdd": float(setting("VDD")),
+        "vref": float(setting("VREF")),
+        "temp": float(setting("TEMP")),
+        "dir": Path(setting("DIR")),
+        "header": Path(setting("HEADER")),
+        "netlist": Path(setting("NETLIST")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def includes(where):
+    """Lines that load the corner's models, the listed cells, and the top-level wiring with its logic."""
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing: run make cosim first")
+    control = (ROOT / "cells" / "huscal_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+    local = where["dir"] / "huscal_ctrl.spice"
+    local.write_text(control)
+    return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"',
+            f'.include "{ROOT / "cells" / "huscal.spice"}"', f'.include "{local}"']
+
+
+def bus(prefix, high, low=0):
+    return " ".join(f"{prefix}{index}" for index in range(high, low - 1, -1))
+
+
+def run(where, name, text, minutes):
+    """Run one deck in the bench's folder and return its output; any ngspice error is fatal."""
+    deck = where["dir"] / f"{name}.sp"
+    deck.write_text(text)
+    log = where["dir"] / f"{name}.log"
+    progress(f"ngspice {deck.name} at {where['name']}")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where["dir"], capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran over {minutes} minutes on {deck.name}") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    found = ERROR.search(output)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+    progress(f"ngspice {deck.name} done")
+    return output

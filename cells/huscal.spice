@@ -1,0 +1,64 @@
+* huscal macro
+
+* Analog core
+* The comparator sees XN on its positive input, so DOUT = 1 means the input lies above the trial.
+.subckt huscal_core VDD VSS VREF VINP VINN SMP RST HOLD PRE CLKC
++ DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++ DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
++ CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10
++ CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
++ CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10
++ CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0 DOUT
+
+* Sampling switches
+XBOOTP VDD VSS SMP VINP BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 huscal_boot
+XBOOTN VDD VSS SMP VINN BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 huscal_boot
+
+* Bottom-plate drivers and top-plate reset
+XSWP VDD VSS VREF VCM SMP RST HOLD PRE DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++ BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 XP KP huscal_cdac_sw
+XSWN VDD VSS VREF VCM SMP RST HOLD PRE DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
++ BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 XN KN huscal_cdac_sw
+
+* Cal drivers
+XCALP VDD VSS VREF CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
++ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0 huscal_cal_sw
+XCALN VDD VSS VREF CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 huscal_cal_sw
+
+* Capacitor array
+XARRAY XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
++ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_array
+
+* Comparator and common mode
+XCOMP VDD VSS XN XP CLKC DOUT huscal_comp
+XVCM VDD VSS VCM huscal_vcm
+
+* Wire estimate on the comparator output
+CWDOUT DOUT VSS 5f
+.ends huscal_core
+
+* Macro with its logic
+* Until the trim sequencer is built, trim mode runs the measurement engine on C9 alone.
+.subckt huscal VDD VSS VREF VINP VINN CLK RST_N TRIM_MODE
++ TRIM_IN24 TRIM_IN23 TRIM_IN22 TRIM_IN21 TRIM_IN20 TRIM_IN19 TRIM_IN18 TRIM_IN17 TRIM_IN16 TRIM_IN15 TRIM_IN14 TRIM_IN13 TRIM_IN12
++ TRIM_IN11 TRIM_IN10 TRIM_IN9 TRIM_IN8 TRIM_IN7 TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
++ DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DVALID
+XCORE VDD VSS VREF VINP VINN SMP RST HOLD PRE CLKC
++ DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++ DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
++ CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
++ CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0 DOUT huscal_core
+XLOGIC CLK RST_N TRIM_MODE VDD VSS VSS DOUT
++ TRIM_IN24 TRIM_IN23 TRIM_IN22 TRIM_IN21 TRIM_IN20 TRIM_IN19 TRIM_IN18 TRIM_IN17 TRIM_IN16 TRIM_IN15 TRIM_IN14 TRIM_IN13 TRIM_IN12
++ TRIM_IN11 TRIM_IN10 TRIM_IN9 TRIM_IN8 TRIM_IN7 TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
++ SMP RST HOLD PRE CLKC
++ DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++ DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
++ CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
++ CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0
++ DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DVALID
++ RA4 RA3 RA2 RA1 RA0 RB4 RB3 RB2 RB1 RB0 MD5 MD4 MD3 MD2 MD1 MD0 MC4 MC3 MC2 MC1 MC0 MDONE huscal_ctrl
+.ends huscal

@@ -1,0 +1,62 @@
+* huscal bootstrapped sampling switches
+
+.subckt huscal_boot VDD VSS SMP VIN B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
+
+* Clock inverter
+XMCN SMPB SMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMCP SMPB SMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* Boost capacitor
+* About 390 fF against some 40 fF on G, so G sits near VIN + 0.9 VDD.
+XCB CT CB cap_cmim w=16u l=16u
+
+* Delay the release of CB
+* CB must stay at VSS until G has passed a threshold. Released at once, CB floats with CT, and
+* G charging from CT drags both below VSS, which overstresses XMPS.
+XMDP SMPD SMPB VDD VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, slow rising edge
+XMDN SMPD SMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMEP SMPBD SMPD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMEN SMPBD SMPD VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, slow falling edge
+
+* Recharge the capacitor to VDD while off
+* The PMOS wells ride on CT, which rises above VDD while the switches are on.
+XMCH CT G VDD CT sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ refills CT within a few ns
+XMCL CB SMPBD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* Connect the capacitor across gate and input while on
+XMON G P CT CT sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ lifts G in a fraction of a ns
+XMIN CB G VIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ CB follows VIN well inside the track window
+
+* Steer the gate of XMON
+* P starts from CB, not VSS, so XMON never sees VIN + VDD across its oxide.
+XMPU P SMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPS P SMP CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPF P G CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* Pull the gate to VSS while off
+* The cascode at VDD keeps the boosted gate off the oxide of XMOF.
+XMOC G VDD OFF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ discharges G within 1 ns of SMP falling
+XMOF OFF SMPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* Sampling switches
+* Width follows the plate, so every plate tracks with one time constant. Below 0.25 um the
+* width stays at 0.15 um and the length grows instead.
+XS10 B10 G VIN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ C9, 512 units
+XS9 B9 G VIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ C8, 256 units
+XS8 B8 G VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ C7, 128 units
+XS7 B7 G VIN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ C6, 64 units
+XS6 B6 G VIN VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.0725p ad=0.0725p ps=1.08u pd=1.08u $ C5, 32 units
+XS5 B5 G VIN VSS sg13_lv_nmos w=0.15u l=0.16u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ C4, 16 units
+XS4 B4 G VIN VSS sg13_lv_nmos w=0.15u l=0.31u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ C3, 8 units
+XS3 B3 G VIN VSS sg13_lv_nmos w=0.15u l=0.62u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ C2, 4 units
+XS2 B2 G VIN VSS sg13_lv_nmos w=0.15u l=1.25u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ C1, 2 units
+XS1 B1 G VIN VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ C0, 1 unit
+XS0 B0 G VIN VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ dummy, 1 unit
+
+* Wire estimates until the cell is drawn
+CWG G VSS 10f
+CWCT CT VSS 3f
+CWCB CB VSS 3f
+CWP P VSS 1f
+
+.ends huscal_boot

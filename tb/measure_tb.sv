@@ -1,0 +1,226 @@
+// Trim measurement engine
+
+`timescale 1ns / 1ps
+
+module measure_tb;
+
+  `include "harness.svh"
+
+  // Watch the control lines during a measurement
+  int decisions = 0;
+  int control_failures = 0;
+  bit control_check = 1'b0;
+
+  always @(posedge clkc)
+    if (meas) decisions++;
+
+  always @(posedge clk) begin
+    if (control_check && meas && !meas_done) begin
+      #15;
+      if (smp || pre || !hold || dn != ~dp) begin
+        control_failures++;
+        if (control_failures <= 10)
+          $display("  control mismatch at %0.1f ns: smp %b pre %b hold %b", $realtime, smp, pre, hold);
+      end
+    end
+  end
+
+  function automatic real main_weight(input int k);
+    return (k == 0) ? 1.0 : real'(1 << (k - 1));
+  endfunction
+
+  function automatic int round_away(input real value);
+    int magnitude = $rtoi((value < 0.0 ? -value : value) + 0.5);
+    return (value < 0.0) ? -magnitude : magnitude;
+  endfunction
+
+  int found[5] = '{0, 0, 0, 0, 0};
+
+  // Compute the trim code of C(5+select) from the model's capacitances
+  function automatic int computed_code(input int select);
+    int own = 6 + select;
+    real own_sum = 2.0 * main_weight(own) + model.error_p[own] + model.error_n[own];
+    real lower_sum = 0.0;
+    int code;
+    for (int k = 0; k < own; k++)
+      lower_sum += 2.0 * main_weight(k) + model.error_p[k] + model.error_n[k];
+    for (int j = 0; j < select; j++)
+      lower_sum += 0.5 * real'(found[j]);
+    code = round_away(-2.0 * (own_sum - lower_sum));
+    if (code > 15) code = 15;
+    if (code < -15) code = -15;
+    return code;
+  endfunction
+
+  // Run one measurement and check its arithmetic
+  task automatic measure(input int select, output int a, output int b, output int code);
+    int cycles = 0;
+    int difference;
+    @(negedge clk);
+    meas_sel = select[2:0];
+    meas = 1'b1;
+    control_failures = 0;
+    control_check = 1'b1;
+
+    // Count decisions from the entry edge, after any pending conversion decision
+    @(posedge clk);
+    decisions = 0;
+    @(negedge clk);
+    cycles = 1;
+    while (!meas_done && cycles < 40) begin
+      @(negedge clk);
+      cycles++;
+    end
+    control_check = 1'b0;
+    check(meas_done, $sformatf("no meas_done for C%0d", 5 + select));
+    check(cycles == 17, $sformatf("meas_done after %0d cycles", cycles));
+    check(decisions == 10, $sformatf("%0d comparator decisions", decisions));
+    check(control_failures == 0, $sformatf("%0d control mismatches", control_failures));
+    a = signed_raw(raw_a);
+    b = signed_raw(raw_b);
+    code = trim_value(meas_code);
+    difference = $signed(meas_diff);
+    check(difference == b - a, $sformatf("meas_diff %0d against %0d - %0d", difference, b, a));
+    check(code == round_away(real'(b - a) / 2.0), $sformatf("meas_code %0d from difference %0d", code, b - a));
+    check(!(meas_code[4] && meas_code[3:0] == 4'd0), "negative zero code");
+
+    // Hold the results while meas stays high
+    repeat (5) @(negedge clk);
+    check(meas_done && signed_raw(raw_a) == a && signed_raw(raw_b) == b && trim_value(meas_code) == code,
+          "results changed while meas stayed high");
+    meas = 1'b0;
+    @(negedge clk);
+    check(!meas_done, "meas_done stayed high after meas fell");
+    repeat (2) @(negedge clk);
+  endtask
+
+  task automatic clear_model();
+    for (int k = 0; k <= 10; k++) begin
+      model.error_p[k] = 0.0;
+      model.error_n[k] = 0.0;
+    end
+    model.offset_mv = 0.0;
+    cal_code = 25'd0;
+  endtask
+
+  // Measure C5 to C9 in order, feeding each code back
+  task automatic measure_all(input int tolerance, input int first_checked);
+    int a, b, code, expected;
+    foreach (found[j])
+      found[j] = 0;
+    for (int select = 0; select < 5; select++) begin
+      expected = computed_code(select);
+      measure(select, a, b, code);
+      $display("  C%0d: raw_a %3d raw_b %3d code %3d computed %3d", 5 + select, a, b, code, expected);
+      if (select >= first_checked)
+        check(code - expected <= tolerance && expected - code <= tolerance,
+              $sformatf("C%0d code %0d, computed %0d", 5 + select, code, expected));
+      found[select] = code;
+      cal_code[5*select +: 5] = trim_bits(code);
+    end
+  endtask
+
+  int a, b, code, expected;
+  bit whole_unit_exact;
+
+  initial begin
+    $display("measurement bench");
+    apply_input(0.0);
+    reset_dut();
+    repeat (20) @(negedge clk);
+
+    // Measure with an offset alone
+    begin_case("offset_alone");
+    clear_model();
+    model.offset_mv = 1.5;
+    for (int select = 0; select < 5; select++) begin
+      measure(select, a, b, code);
+      $display("  C%0d: raw_a %3d raw_b %3d code %3d", 5 + select, a, b, code);
+      check(code >= -1 && code <= 1, $sformatf("C%0d code %0d with offset alone", 5 + select, code));
+      check(a >= 2 && b >= 2, $sformatf("raw results %0d and %0d do not carry the offset", a, b));
+    end
+    end_case();
+
+    // Measure a C9 error alone
+    // A whole unit sits on a comparator tie at the trial of 2 cal units, so that case is held to 1 cal LSB.
+    begin_case("c9_error_alone");
+    clear_model();
+    foreach (found[j])
+      found[j] = 0;
+    model.error_p[10] = 1.1;
+    expected = computed_code(4);
+    measure(4, a, b, code);
+    $display("  C9 1.1 units heavy on P: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
+    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
+    check(code == expected, $sformatf("code %0d, computed %0d", code, expected));
+    model.error_p[10] = 1.0;
+    expected = computed_code(4);
+    measure(4, a, b, code);
+    $display("  C9 1.0 unit heavy on P: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
+    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
+    check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
+    whole_unit_exact = (code == expected);
+    model.error_p[10] = 0.0;
+    model.error_n[10] = -1.3;
+    expected = computed_code(4);
+    measure(4, a, b, code);
+    $display("  C9 1.3 units light on N: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
+    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
+    check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
+    end_case();
+
+    // Report the whole-unit tie exactly
+    // Each role's search truncates toward zero, so a code on a tie comes out one step short; this stays a listed miss.
+    $display("case c9_whole_unit_exact: %s", whole_unit_exact ? "pass" : "miss");
+
+    // Measure a C9 error with an offset
+    begin_case("offset_and_c9_error");
+    clear_model();
+    model.offset_mv = -1.7;
+    model.error_p[10] = 1.0;
+    model.error_n[10] = 0.6;
+    expected = computed_code(4);
+    measure(4, a, b, code);
+    $display("  C9 1.6 units heavy, offset -1.7 mV: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
+    check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
+    end_case();
+
+    // Feed the codes back with C5 heavy on its N side
+    begin_case("c5_n_heavy_in_order");
+    clear_model();
+    model.error_n[6] = 1.0;
+    measure_all(1, 1);
+    end_case();
+
+    // Feed the codes back with errors everywhere
+    begin_case("mixed_errors_in_order");
+    clear_model();
+    model.offset_mv = 0.8;
+    model.error_p[6] = 0.4;   model.error_n[6] = -0.7;
+    model.error_p[7] = -0.9;  model.error_n[7] = -0.5;
+    model.error_p[8] = 1.1;   model.error_n[8] = -0.2;
+    model.error_p[9] = 0.3;   model.error_n[9] = 1.4;
+    model.error_p[10] = -1.6; model.error_n[10] = 0.9;
+    model.error_p[3] = 0.2;   model.error_n[1] = -0.3;
+    measure_all(1, 0);
+    end_case();
+
+    // Return to conversions after a measurement
+    begin_case("conversion_after_measurement");
+    clear_model();
+    measure(2, a, b, code);
+    begin
+      bit seen;
+      int converted;
+      convert(code_centre(333), converted, seen);
+      check(seen, "no dvalid after the measurement");
+      check(converted == 333, $sformatf("code %0d after the measurement, expected 333", converted));
+      $display("  code %0d after the measurement", converted);
+    end
+    end_case();
+
+    $display("bench done: %0d failures", total_failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,154 @@
+"""Bench measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+# Pattern
+
+def test_pattern_centres_and_span():
+    volts, codes = measure.pattern(8)
+    assert codes == [64, 192, 320, 448, 576, 704, 832, 960]
+    for volt, code in zip(volts, codes):
+        assert measure.ideal_code(volt) == pytest.approx(code)
+    assert volts[0] == pytest.approx(-0.8740234375)
+    assert volts[-1] == pytest.approx(0.8759765625)
+
+
+def test_pattern_follows_vref():
+    half, _ = measure.pattern(8, vref=0.5)
+    full, _ = measure.pattern(8, vref=1.0)
+    assert half[0] * 2 == pytest.approx(full[0])
+
+
+# Static errors
+
+def test_offset_and_error_known_answer():
+    ideal = [64.0, 192.0, 320.0, 448.0]
+    codes = [66, 194, 323, 450]
+    result = measure.static_errors(codes, ideal)
+    assert result["offset_lsb"] == pytest.approx(2.25)
+    assert result["code_error_lsb"] == pytest.approx(0.75)
+
+
+def test_offset_sign():
+    ideal = [100.0, 300.0]
+    low = measure.static_errors([97, 297], ideal)
+    high = measure.static_errors([103, 303], ideal)
+    assert low["offset_lsb"] == pytest.approx(-3)
+    assert high["offset_lsb"] == pytest.approx(3)
+    assert low["code_error_lsb"] == pytest.approx(0)
+
+
+def test_worst_error_in_both_orders():
+    ideal = [64.0, 192.0, 320.0, 448.0]
+    first = measure.static_errors([64, 194, 320, 447], ideal)
+    second = measure.static_errors([67, 192, 320, 448], ideal)
+    assert first["code_error_lsb"] == pytest.approx(1.75)
+    assert second["code_error_lsb"] == pytest.approx(2.25)
+
+
+def test_gain_of_a_stretched_transfer():
+    ideal = [0.0, 512.0, 1000.0]
+    codes = [0, 517, 1010]
+    assert measure.static_errors(codes, ideal)["gain_lsb"] == pytest.approx(10.24, rel=1e-3)
+    assert measure.static_errors([0, 507, 990], ideal)["gain_lsb"] == pytest.approx(-10.24, rel=1e-3)
+
+
+def test_static_errors_reject_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.static_errors([1, 2], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.static_errors([1024, 2], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.static_errors([1.5, 2], [1.0, 2.0])
+
+
+# Words
+
+def test_word_msb_first():
+    assert measure.word([1.2, 0, 0, 0, 0, 0, 0, 0, 0, 0.01], 1.2) == 512
+    assert measure.word([0, 0, 0, 0, 0, 0, 0, 0, 0, 1.19], 1.2) == 1
+
+
+def test_word_rejects_mid_rail_and_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.word([1.2, 0.6], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.word([], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.word([1.2, math.nan], 1.2)
+
+
+def test_signed_formats():
+    assert measure.signed(0b11111, 5) == -1
+    assert measure.signed(0b01111, 5) == 15
+    assert measure.sign_magnitude(0b10011) == -3
+    assert measure.sign_magnitude(0b00011) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.signed(32, 5)
+
+
+# Power
+
+def test_power_known_answer():
+    assert measure.power_uw([(1.2, 50e-6), (1.0, 10e-6)]) == pytest.approx(70.0)
+
+
+def test_power_rejects_absorbing_source():
+    with pytest.raises(measure.MeasureError):
+        measure.power_uw([(1.2, -5e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.power_uw([])
+
+
+# Trim code
+
+def test_trim_code_sign_and_scale():
+    weight = measure.cal_weight(2.0, 78.0, 78.0)
+    assert weight == pytest.approx(1.0)
+    heavy = measure.trim_code((1102.0, 1100.0), (1100.0, 1100.0), weight)
+    light = measure.trim_code((1100.0, 1098.0), (1100.0, 1100.0), weight)
+    assert heavy == pytest.approx(-2.0)
+    assert light == pytest.approx(2.0)
+    assert measure.trim_code((1102.0, 1102.0), (1100.0, 1100.0), 0.5) == pytest.approx(-8.0)
+
+
+def test_trim_code_rejects_bad_weight():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code((1.0, 1.0), (1.0, 1.0), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.cal_weight(1.0, 0.0, 1.0)
+
+
+# ngspice output
+
+def test_values_reads_last_and_rejects_missing():
+    text = "code = 3\nnoise\ncode = 5.5e-1\ngap = -2\n"
+    assert measure.values(text, ["code", "gap"]) == {"code": 0.55, "gap": -2.0}
+    with pytest.raises(measure.MeasureError):
+        measure.values(text, ["power"])
+    with pytest.raises(measure.MeasureError):
+        measure.values("code = failed\n", ["code"])
+
+
+# Capacitor names
+
+def test_unit_names_of_groups():
+    assert list(measure.unit_names("c.x.xm1", 1)) == ["c.x.xm1.xc.c1"]
+    names = list(measure.unit_names("c.x.xm3", 4))
+    assert names == ["c.x.xm3.x1.x1.xc.c1", "c.x.xm3.x1.x2.xc.c1", "c.x.xm3.x2.x1.xc.c1", "c.x.xm3.x2.x2.xc.c1"]
+    assert len(set(measure.unit_names("c.x.xm10", 512))) == 512
+
+
+def test_unit_names_reject_odd_group():
+    with pytest.raises(measure.MeasureError):
+        list(measure.unit_names("c.x", 3))
+    with pytest.raises(measure.MeasureError):
+        list(measure.unit_names("c.x", 0))

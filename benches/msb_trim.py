@@ -72,24 +72,24 @@ def deck(where, offset_mv):
              "+ smp rst hold pre clkc",
              f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)}",
              f"+ {bus('data', 9)} dvalid",
-             f"+ {bus('ra', 4)} {bus('rb', 4)} {bus('md', 5)} {bus('mc', 4)} mdone huscal_ctrl", "",
+             f"+ {bus('rawa', 4)} {bus('rawb', 4)} {bus('md', 5)} {bus('mc', 4)} mdone huscal_ctrl", "",
              ".control",
-             "save v(mdone) " + " ".join(f"v(mc{bit}) v(ra{bit}) v(rb{bit})" for bit in range(5)),
+             "save v(mdone) " + " ".join(f"v(mc{bit}) v(rawa{bit}) v(rawb{bit})" for bit in range(5)),
              f"tran 0.5n {stop:.6e}"]
     read = stop - PERIOD / 4
     lines.append(f"meas tran done find v(mdone) at={read:.6e}")
-    lines += [f"meas tran {name}_{bit} find v({name}{bit}) at={read:.6e}" for name in ("mc", "ra", "rb") for bit in range(5)]
+    lines += [f"meas tran {name}_{bit} find v({name}{bit}) at={read:.6e}" for name in ("mc", "rawa", "rawb") for bit in range(5)]
     lines += [*sums(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measured(where, output):
-    names = ["done"] + [f"{name}_{bit}" for name in ("mc", "ra", "rb") for bit in range(5)]
+    names = ["done"] + [f"{name}_{bit}" for name in ("mc", "rawa", "rawb") for bit in range(5)]
     found = measure.values(output, names)
     if measure.word([found["done"]], where["vdd"]) != 1:
         raise measure.MeasureError("the measurement engine never finished")
-    word = {name: measure.word([found[f"{name}_{bit}"] for bit in range(4, -1, -1)], where["vdd"]) for name in ("mc", "ra", "rb")}
-    return measure.sign_magnitude(word["mc"]), measure.signed(word["ra"], 5), measure.signed(word["rb"], 5)
+    word = {name: measure.word([found[f"{name}_{bit}"] for bit in range(4, -1, -1)], where["vdd"]) for name in ("mc", "rawa", "rawb")}
+    return measure.sign_magnitude(word["mc"]), measure.signed(word["rawa"], 5), measure.signed(word["rawb"], 5)
 
 
 def expected(output):

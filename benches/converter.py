@@ -7,7 +7,9 @@ import simulate
 from simulate import bus
 
 PERIOD = 62.5e-9
-FIRST_EDGE = PERIOD / 2
+CLOCK_START = PERIOD / 2
+RESET_EDGES = 2
+FIRST_EDGE = CLOCK_START + RESET_EDGES * PERIOD
 FRAME = 16
 LEVELS = 8
 SOURCE_OHMS = 1e3
@@ -40,9 +42,10 @@ def deck(where, levels):
              "VDDS vdds 0 {vdd}", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
              "VREFS vrefs 0 {vref}", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
              "* Clock and reset with 100 ps edges",
-             f"VCLK clks 0 PULSE(0 {{vdd}} {FIRST_EDGE - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+             f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
              "RCLK clks clk 50",
-             "VRSTN rstns 0 PWL(0 0 20n 0 20.1n {vdd})", "RRSTN rstns rst_n 50", "",
+             "* RST_N stays low over two rising edges, since the cosimulated registers reset only on an event",
+             f"VRSTN rstns 0 PWL(0 0 {FIRST_EDGE - PERIOD / 2:.6e} 0 {FIRST_EDGE - PERIOD / 2 + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", "",
              "* Eight-level pattern through 1 kohm a side",
              f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
              f"VINNS inns 0 PWL({sources['n']})", f"RINN inns inn {SOURCE_OHMS:g}", "",

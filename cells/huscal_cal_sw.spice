@@ -9,8 +9,9 @@ XMIP CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.
 XMIN CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * Drive the plate
-* At most 8 units load the plate, so minimum devices settle it in well under 1 ns.
-XMOP K CALB VREF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* At most 8 units load the plate, so minimum devices settle it in well under 1 ns. The PMOS is
+* 3.3 times the NMOS for equal resistance at VREF and at VSS, as in the main drivers.
+XMOP K CALB VREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMON K CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * Wire estimate until the cell is drawn

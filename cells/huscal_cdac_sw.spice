@@ -73,18 +73,20 @@ XMN3 NEB HE NM2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 XMN4 NM2 PEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * Plate drivers
-* Widths halve with the plate down to the minimum, which keeps tau under 2 ns at ss_cold.
-XDR10 VDD VSS VREF HE PE NEB D10 B10 huscal_cdac_sw_plate wp=2u wn=1u $ C9, tau about 1.8 ns
-XDR9 VDD VSS VREF HE PE NEB D9 B9 huscal_cdac_sw_plate wp=1u wn=0.5u
-XDR8 VDD VSS VREF HE PE NEB D8 B8 huscal_cdac_sw_plate wp=0.5u wn=0.25u
-XDR7 VDD VSS VREF HE PE NEB D7 B7 huscal_cdac_sw_plate wp=0.25u wn=0.15u
-XDR6 VDD VSS VREF HE PE NEB D6 B6 huscal_cdac_sw_plate wp=0.15u wn=0.15u $ minimum from here down
-XDR5 VDD VSS VREF HE PE NEB D5 B5 huscal_cdac_sw_plate wp=0.15u wn=0.15u
-XDR4 VDD VSS VREF HE PE NEB D4 B4 huscal_cdac_sw_plate wp=0.15u wn=0.15u
-XDR3 VDD VSS VREF HE PE NEB D3 B3 huscal_cdac_sw_plate wp=0.15u wn=0.15u
-XDR2 VDD VSS VREF HE PE NEB D2 B2 huscal_cdac_sw_plate wp=0.15u wn=0.15u
-XDR1 VDD VSS VREF HE PE NEB D1 B1 huscal_cdac_sw_plate wp=0.15u wn=0.15u
-XDR0 VDD VSS VREF HE PE NEB D0 B0 huscal_cdac_sw_plate wp=0.15u wn=0.15u
+* The PMOS is 3.5 times the NMOS, so a plate at VREF and one at VSS have the same resistance. The
+* comparator kicks both top plates alike, and plates that recover at unequal rates would turn that
+* common-mode kick into a code-dependent error. Widths halve with the plate, to the minimum.
+XDR10 VDD VSS VREF HE PE NEB D10 B10 huscal_cdac_sw_plate wp=14u wn=4u $ C9, tau about 0.2 ns
+XDR9 VDD VSS VREF HE PE NEB D9 B9 huscal_cdac_sw_plate wp=7u wn=2u
+XDR8 VDD VSS VREF HE PE NEB D8 B8 huscal_cdac_sw_plate wp=3.5u wn=1u
+XDR7 VDD VSS VREF HE PE NEB D7 B7 huscal_cdac_sw_plate wp=1.75u wn=0.5u
+XDR6 VDD VSS VREF HE PE NEB D6 B6 huscal_cdac_sw_plate wp=0.9u wn=0.25u
+XDR5 VDD VSS VREF HE PE NEB D5 B5 huscal_cdac_sw_plate wp=0.5u wn=0.15u $ minimum NMOS from here down
+XDR4 VDD VSS VREF HE PE NEB D4 B4 huscal_cdac_sw_plate wp=0.5u wn=0.15u
+XDR3 VDD VSS VREF HE PE NEB D3 B3 huscal_cdac_sw_plate wp=0.5u wn=0.15u
+XDR2 VDD VSS VREF HE PE NEB D2 B2 huscal_cdac_sw_plate wp=0.5u wn=0.15u
+XDR1 VDD VSS VREF HE PE NEB D1 B1 huscal_cdac_sw_plate wp=0.5u wn=0.15u
+XDR0 VDD VSS VREF HE PE NEB D0 B0 huscal_cdac_sw_plate wp=0.5u wn=0.15u
 
 * Reset gate generator
 * The same bootstrap as the sampling switches, referred to VCM, so GR sits near VCM + 0.9 VDD.

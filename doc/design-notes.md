@@ -31,3 +31,21 @@ stopped. The nodes are now `rawa` and `rawb`, and no node name of the benches ma
 The first msb_trim bench read each unit's capacitance with `show c`, which prints names of at most 21 characters. The
 names of the array's units are longer, so they could not be matched to their capacitors. The bench now adds up
 `@c...[capacitance]` with `let`, by the full name of each unit.
+
+## Registers that missed their reset in cosimulation
+
+The first converter run at tt released RST_N at 20 ns, before the first rising clock edge, and DVALID came one cycle
+early, so the bench read no valid word. The cosimulated registers take their reset values only on an event of the
+asynchronous reset or the clock, and RST_N was low from the start with no edge while it was low. The registers
+therefore began at zero and the frame started one cycle ahead. On silicon the reset acts on its level. The benches now
+hold RST_N low over two rising edges of CLK, and the datasheet asks for the same.
+
+## Code-dependent error from unequal plate drivers
+
+The converter at tt (signoff sim, schematic) then gave codes one low at the bottom of the pattern and one high at the
+top: code_error_lsb 1.125 and gain_lsb 2.57 against the row's 1 LSB. When the comparator clock rises, the preamplifier
+tail pulls both top plates down by about 8 mV. The C9 plate at VSS recovered through its NMOS (about 1.5 kohm) and the
+one at VREF through a PMOS of about 2.5 kohm, so the common-mode kick turned into a differential error of about 1.5 mV,
+whose sign follows the code. Every plate driver now has its PMOS 3.5 times as wide as its NMOS, which matches the two
+resistances at tt (705 ohm and 2.67 kohm a micron), and the C9 driver is four times stronger. The next run at tt gave
+every code of the pattern exactly (code_error_lsb 0).

@@ -15,6 +15,21 @@ LEVELS = 8
 SOURCE_OHMS = 1e3
 INPUT_EDGE = 10e-9
 COMMON_MODE = 0.5
+CORE = "xdut.xcore"
+PLATES = range(11)
+
+
+def stress_pairs():
+    """Gate and terminal of every sampling switch and reset switch, one name a pair."""
+    pairs = []
+    for side, source in (("p", "inp"), ("n", "inn")):
+        gate = f"{CORE}.xboot{side}.g"
+        pairs.append((f"sample_{side}_in", gate, source))
+        pairs += [(f"sample_{side}_{plate}", gate, f"{CORE}.b{side}{plate}") for plate in PLATES]
+        reset = f"{CORE}.xsw{side}.gr"
+        pairs += [(f"reset_{side}_{node}", reset, f"{CORE}.{node}{side}") for node in ("x", "k")]
+        pairs.append((f"reset_{side}_vcm", reset, f"{CORE}.vcm"))
+    return pairs
 
 
 def edge(index):
@@ -56,6 +71,7 @@ def deck(where, levels):
              f"+ {bus('data', 9)} dvalid huscal", "",
              ".control",
              f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
+             "save " + " ".join(sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})),
              f"tran 0.5n {stop:.6e}"]
     for frame in range(1, frames):
         sample = edge(FRAME * frame + 15) + PERIOD / 2
@@ -64,6 +80,8 @@ def deck(where, levels):
     start, end = edge(FRAME), edge(FRAME * frames)
     lines += [f"meas tran supply_current avg i(vdds) from={start:.6e} to={end:.6e}",
               f"meas tran reference_current avg i(vrefs) from={start:.6e} to={end:.6e}",
+              *[f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in stress_pairs()],
+              *[f"print stress_{name}" for name, _, _ in stress_pairs()],
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -76,7 +94,8 @@ def main():
 
     names = [f"valid_{frame}" for frame in range(1, LEVELS + 1)]
     names += [f"bit_{frame}_{bit}" for frame in range(1, LEVELS + 1) for bit in range(10)]
-    found = measure.values(output, names + ["supply_current", "reference_current"])
+    stresses = [f"stress_{name}" for name, _, _ in stress_pairs()]
+    found = measure.values(output, names + ["supply_current", "reference_current"] + stresses)
     codes = []
     for frame in range(1, LEVELS + 1):
         if measure.word([found[f"valid_{frame}"]], where["vdd"]) != 1:
@@ -91,6 +110,9 @@ def main():
     for name in ("code_error_lsb", "offset_lsb", "gain_lsb"):
         print(f"{name} = {result[name]:.4f}")
     print(f"power_uw = {power:.3f}")
+    worst = max(stresses, key=lambda name: found[name])
+    print(f"note: largest gate-to-terminal voltage on {worst[len('stress_'):]}")
+    print(f"gate_stress_v = {found[worst]:.4f}")
 
 
 if __name__ == "__main__":

@@ -41,16 +41,22 @@ def sums():
 
 
 def core_lines(offset_mv):
-    """huscal_core as built, or a copy with a source in series with the comparator's positive input."""
+    """huscal_core as built, or a copy whose comparator has the threshold of one input device shifted."""
     if not offset_mv:
         return [], "huscal_core"
-    text = (simulate.ROOT / "cells" / "huscal.spice").read_text()
-    body = re.search(r"(?ms)^\.subckt huscal_core\b.*?^\.ends huscal_core\b", text)
-    line = re.compile(r"(?m)^XCOMP VDD VSS XN XP CLKC DOUT huscal_comp$")
-    if not body or not line.search(body[0]):
-        raise simulate.BenchError("the comparator instance of huscal_core was not found, so no offset can be forced")
-    variant = line.sub(f"VOFFSET XNOFF XN {offset_mv}m\nXCOMP VDD VSS XNOFF XP CLKC DOUT huscal_comp", body[0])
-    return variant.replace("huscal_core", "huscal_core_offset").split("\n"), "huscal_core_offset"
+    comparator = (simulate.ROOT / "cells" / "huscal_comp.spice").read_text()
+    core = (simulate.ROOT / "cells" / "huscal.spice").read_text()
+    comparator_body = re.search(r"(?ms)^\.subckt huscal_comp\b.*?^\.ends\b[^\n]*", comparator)
+    core_body = re.search(r"(?ms)^\.subckt huscal_core\b.*?^\.ends huscal_core\b", core)
+    device = re.compile(r"(?m)^XMIP (\S+) INP ")
+    if not comparator_body or not device.search(comparator_body[0]) or not core_body or " huscal_comp\n" not in core_body[0]:
+        raise simulate.BenchError("the comparator's input device or its instance was not found, so no offset can be forced")
+
+    # Shift the threshold of XMIP by a source in series with its gate
+    shifted = device.sub(f"VSHIFT INP INP_SHIFTED {offset_mv}m\nXMIP \\1 INP_SHIFTED ", comparator_body[0])
+    shifted = shifted.replace("huscal_comp", "huscal_comp_offset")
+    variant = core_body[0].replace(" huscal_comp\n", " huscal_comp_offset\n").replace("huscal_core", "huscal_core_offset")
+    return (shifted + "\n" + variant).split("\n"), "huscal_core_offset"
 
 
 def deck(where, offset_mv):

@@ -20,8 +20,8 @@ or says that it is still open.
        gave every capacitor a 1 LSB code.
      - serious
      - The code is half the difference of the roles, rounded: (B - A) / 2.
-     - ``tb/measure_tb.sv`` (offset alone, error alone, both); ``msb_trim`` with a forced 2 mV comparator offset
-       (``make msb-offset``).
+     - ``tb/measure_tb.sv`` (offset alone, error alone, both); the ``msb_offset`` bench, which shifts the
+       threshold of one comparator input device by 2 mV and holds the move of the C9 code to 1 cal LSB.
    * - R2
      - The cal step came out at 0.125 LSB, so the range was only 1.875 LSB and a role clipped on about 6% of dies.
      - serious
@@ -59,7 +59,8 @@ or says that it is still open.
      - A plate left at VSS by the last code lets the bootstrapped gate reach 2.2 V at ff_hot.
      - moderate
      - Every bottom plate is precharged to VREF in cycle 15 before the sampling switches close.
-     - ``track_step`` prints ``gate_stress_v`` at each corner.
+     - ``track_step`` (previous code 0, input at full scale) and ``converter`` (the whole run) print
+       ``gate_stress_v`` at each corner, held to 1.65 V.
    * - R8
      - A 1.14 um square unit breaks MIM.f.
      - serious

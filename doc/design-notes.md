@@ -49,3 +49,12 @@ one at VREF through a PMOS of about 2.5 kohm, so the common-mode kick turned int
 whose sign follows the code. Every plate driver now has its PMOS 3.5 times as wide as its NMOS, which matches the two
 resistances at tt (705 ohm and 2.67 kohm a micron), and the C9 driver is four times stronger. The next run at tt gave
 every code of the pattern exactly (code_error_lsb 0).
+
+## Operating point that never settled at ff_hot
+
+The converter at ff_hot ran past the bench's 35-minute limit, where tt took 10 minutes and ss_cold 13. A 10 ns run of
+the same deck showed why: the first Newton solve of the operating point failed within ngspice's default 100
+iterations, gmin and source stepping failed after it, and each fallback transient operating point was followed by
+another, 35 of them in the first minute, as the mixed-signal loop between the analog solve and the cosimulated logic
+started over each time. With `itl1=500` in the sign-off options the operating point converges after one fallback,
+and the same 10 ns run takes 24 seconds in place of more than 600.

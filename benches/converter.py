@@ -69,10 +69,12 @@ def deck(where, levels):
              "XDUT vdd 0 vref inp inn clk rst_n tmode",
              "+ " + " ".join(["tlow"] * 25),
              f"+ {bus('data', 9)} dvalid huscal", "",
+             "* Start from the reset state, not from an operating point",
+             simulate.initial_conditions(CORE), "",
              ".control",
              f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
              "save " + " ".join(sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})),
-             f"tran 0.5n {stop:.6e}"]
+             f"tran 0.5n {stop:.6e} uic"]
     for frame in range(1, frames):
         sample = edge(FRAME * frame + 15) + PERIOD / 2
         lines.append(f"meas tran valid_{frame} find v(dvalid) at={sample:.6e}")

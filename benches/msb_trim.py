@@ -82,9 +82,11 @@ def deck(where, offset_mv):
              f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)}",
              f"+ {bus('data', 9)} dvalid",
              f"+ {bus('rawa', 4)} {bus('rawb', 4)} {bus('md', 5)} {bus('mc', 4)} mdone huscal_ctrl", "",
+             "* Start from the reset state, not from an operating point",
+             simulate.initial_conditions("xcore"), "",
              ".control",
              "save v(mdone) " + " ".join(f"v(mc{bit}) v(rawa{bit}) v(rawb{bit})" for bit in range(5)),
-             f"tran 0.5n {stop:.6e}"]
+             f"tran 0.5n {stop:.6e} uic"]
     read = stop - PERIOD / 4
     lines.append(f"meas tran done find v(mdone) at={read:.6e}")
     lines += [f"meas tran {name}_{bit} find v({name}{bit}) at={read:.6e}" for name in ("mc", "rawa", "rawb") for bit in range(5)]

@@ -52,6 +52,20 @@ def includes(where):
             f'.include "{ROOT / "cells" / "huscal.spice"}"', f'.include "{local}"']
 
 
+def initial_conditions(core):
+    """Start-up state for a transient with uic, given the instance path of huscal_core.
+
+    The operating point of the whole converter with its cosimulated logic can fail to settle, since each
+    analog solve that moves a bridged input starts another, so the benches start from these values instead.
+    VCM is the divider's 0.6 VDD, the floating top plates sit at VCM, and the SR latch holds DOUT low.
+    Every other node settles during the two reset cycles.
+    """
+    nodes = {"vdd": "{vdd}", "vref": "{vref}", f"{core}.vcm": "{0.6*vdd}",
+             **{f"{core}.{node}": "{0.6*vdd}" for node in ("xp", "xn", "kp", "kn")},
+             f"{core}.xcomp.q": "0", f"{core}.xcomp.q_n": "{vdd}"}
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
+
+
 def bus(prefix, high, low=0):
     return " ".join(f"{prefix}{index}" for index in range(high, low - 1, -1))
 

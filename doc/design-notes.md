@@ -50,11 +50,14 @@ whose sign follows the code. Every plate driver now has its PMOS 3.5 times as wi
 resistances at tt (705 ohm and 2.67 kohm a micron), and the C9 driver is four times stronger. The next run at tt gave
 every code of the pattern exactly (code_error_lsb 0).
 
-## Operating point that never settled at ff_hot
+## Operating point that never settled
 
 The converter at ff_hot ran past the bench's 35-minute limit, where tt took 10 minutes and ss_cold 13. A 10 ns run of
-the same deck showed why: the first Newton solve of the operating point failed within ngspice's default 100
-iterations, gmin and source stepping failed after it, and each fallback transient operating point was followed by
-another, 35 of them in the first minute, as the mixed-signal loop between the analog solve and the cosimulated logic
-started over each time. With `itl1=500` in the sign-off options the operating point converges after one fallback,
-and the same 10 ns run takes 24 seconds in place of more than 600.
+the same deck showed why: the first Newton solve of the operating point failed, gmin and source stepping failed after
+it, and each fallback transient operating point was followed by another, 35 of them in the first minute, as the loop
+between the analog solve and the cosimulated logic started over each time. `itl1=500` in the sign-off options cured
+that deck (24 seconds in place of more than 600), but the first whole CI run then hung in the same way on the second
+mismatch sample of msb_trim, which had run without the option. The converter and msb_trim benches therefore no longer
+solve an operating point. They start the transient with `uic` from the reset state (supplies, VCM at 0.6 VDD, the top
+plates at VCM, the comparator's SR latch low), and the rest of the circuit settles during the two reset cycles. The
+20 ns start of that sample then took 3 seconds, against more than 300 with the operating point.

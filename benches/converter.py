@@ -1,15 +1,9 @@
 """huscal converter bench"""
 
-import sys
-
 import measure
 import simulate
-from simulate import bus
+from simulate import FIRST_EDGE, PERIOD, bus
 
-PERIOD = 62.5e-9
-CLOCK_START = PERIOD / 2
-RESET_EDGES = 2
-FIRST_EDGE = CLOCK_START + RESET_EDGES * PERIOD
 FRAME = 16
 LEVELS = 8
 SOURCE_OHMS = 1e3
@@ -53,14 +47,7 @@ def deck(where, levels):
     stop = edge(FRAME * frames - 1) + 40e-9
     sources = input_sources(levels, where["vref"])
     lines = [f"* huscal converter at {where['name']}", *simulate.includes(where), "",
-             "* Supplies through their source resistance",
-             "VDDS vdds 0 {vdd}", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
-             "VREFS vrefs 0 {vref}", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
-             "* Clock and reset with 100 ps edges",
-             f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
-             "RCLK clks clk 50",
-             "* RST_N stays low over two rising edges, since the cosimulated registers reset only on an event",
-             f"VRSTN rstns 0 PWL(0 0 {FIRST_EDGE - PERIOD / 2:.6e} 0 {FIRST_EDGE - PERIOD / 2 + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", "",
+             *simulate.supplies_and_clock(),
              "* Eight-level pattern through 1 kohm a side",
              f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
              f"VINNS inns 0 PWL({sources['n']})", f"RINN inns inn {SOURCE_OHMS:g}", "",
@@ -118,8 +105,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.BenchError, measure.MeasureError) as error:
-        print(f"converter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("converter", main)

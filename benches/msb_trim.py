@@ -2,16 +2,11 @@
 
 import argparse
 import re
-import sys
 
 import measure
 import simulate
-from simulate import bus
+from simulate import FIRST_EDGE, PERIOD, bus
 
-PERIOD = 62.5e-9
-CLOCK_START = PERIOD / 2
-RESET_EDGES = 2
-FIRST_EDGE = CLOCK_START + RESET_EDGES * PERIOD
 CYCLES = 28
 ARRAY = "c.xcore.xarray.xside{side}"
 MAIN = {10: 512, 9: 256, 8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
@@ -63,14 +58,7 @@ def deck(where, offset_mv):
     stop = FIRST_EDGE + CYCLES * PERIOD
     extra, core = core_lines(offset_mv)
     lines = [f"* huscal C9 trim at {where['name']}", *simulate.includes(where), *extra, "",
-             "* Supplies through their source resistance",
-             "VDDS vdds 0 {vdd}", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
-             "VREFS vrefs 0 {vref}", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
-             "* Clock and reset with 100 ps edges",
-             f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
-             "RCLK clks clk 50",
-             "* RST_N stays low over two rising edges, since the cosimulated registers reset only on an event",
-             f"VRSTN rstns 0 PWL(0 0 {FIRST_EDGE - PERIOD / 2:.6e} 0 {FIRST_EDGE - PERIOD / 2 + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", "",
+             *simulate.supplies_and_clock(),
              "* Measure C9 with no codes on the lower capacitors",
              "VHIGH high 0 {vdd}", "VLOW low 0 0",
              "VINP inp 0 0.5", "VINN inn 0 0.5", "",
@@ -138,8 +126,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.BenchError, measure.MeasureError) as error:
-        print(f"msb_trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.bench_main("msb_trim", main)

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "huscal_cosim.so"
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
@@ -50,6 +52,34 @@ def includes(where):
     local.write_text(control)
     return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"',
             f'.include "{ROOT / "cells" / "huscal.spice"}"', f'.include "{local}"']
+
+
+PERIOD = 62.5e-9
+CLOCK_START = PERIOD / 2
+RESET_EDGES = 2
+FIRST_EDGE = CLOCK_START + RESET_EDGES * PERIOD
+
+
+def supplies_and_clock():
+    """VDD and VREF through their source resistance, CLK, and RST_N released before edge 0 of the first frame."""
+    release = FIRST_EDGE - PERIOD / 2
+    return ["* Supplies through their source resistance",
+            "VDDS vdds 0 {vdd}", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
+            "VREFS vrefs 0 {vref}", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
+            "* Clock and reset with 100 ps edges",
+            f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+            "RCLK clks clk 50",
+            "* RST_N stays low over two rising edges, since the cosimulated registers reset only on an event",
+            f"VRSTN rstns 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", ""]
+
+
+def bench_main(name, main):
+    """Run a bench's main and turn a failed simulation or measurement into a message and exit code 1."""
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def initial_conditions(core):

@@ -19,25 +19,28 @@ CLK, RST_N, TRIM_MODE, TRIM_IN --> [sar_ctrl] <---------------------------------
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads; none is from an extracted layout or from the
-model yet. Each was printed by `signoff sim signoff/huscal.toml BENCH --corner CORNER` on the run named in the table.
-Mismatch is off unless a row says otherwise.
+model yet. The figures were printed by `signoff run signoff/huscal.toml` in the whole CI run, except the converter's
+power at ss_cold and ff_hot, which `signoff sim signoff/huscal.toml converter --corner CORNER` printed. Mismatch is
+off unless a row says otherwise.
 
-| Row | Limit | Figure | Bench and corner | View |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code_error_typ | at most 1 LSB | 0 LSB | converter, tt | schematic |
-| code_error_corners | at most 3 LSB | see signoff/pending | converter, ss_cold and ff_hot | schematic |
-| power | at most 100 uW | 18.6 uW | converter, tt | schematic |
-| offset | reported | 0 LSB | converter, tt | schematic |
-| comparator_1mv | at most 8 ns | 2.68 ns (tt), 3.46 ns (ss_cold), 2.52 ns (ff_hot) | comparator | schematic |
-| comparator_noise (stretch) | at most 0.3 mV rms | 0.100 mV (tt), 0.074 mV (ss_cold), 0.140 mV (ff_hot), estimated from .noise | comp_noise | schematic |
-| msb_code_on_chip | at most 1 cal LSB | 0.72 cal LSB, worst of 2 mismatch samples | msb_trim, tt | schematic |
-| cal_step | 0.25 +-0.05 LSB | 0.252 LSB (tt), 0.252 LSB (ss_cold), 0.252 LSB (ff_hot) | cal_step | schematic |
-| reset_ron | at most 2 kohm | 237 ohm (tt), 326 ohm (ss_cold), 233 ohm (ff_hot) | reset_switch | schematic |
-| track_settle | at most 0.25 LSB | 0.0004 LSB (tt), 0.0006 LSB (ss_cold), 0.071 LSB (ff_hot) | track_step | schematic |
-| sample_gate_stress | at most 1.65 V | 1.17 V (tt), 1.12 V (ss_cold), 1.24 V (ff_hot) | track_step | schematic |
+| code_error_typ, code_error_corners | 1 LSB at tt, 3 LSB at every corner | 0 LSB | 0 LSB | 0 LSB |
+| power | 100 uW at tt | 18.4 uW | 14.1 uW | 27.2 uW |
+| offset (reported) | none | 0 LSB | 0 LSB | 0 LSB |
+| comparator_1mv | 8 ns | 2.68 ns | 3.46 ns | 2.52 ns |
+| comparator_noise (stretch, estimated from .noise) | 0.3 mV rms | 0.100 mV | 0.074 mV | 0.140 mV |
+| msb_code_on_chip (2 mismatch samples) | 1 cal LSB | 0.72 and 0.23 cal LSB | not run | not run |
+| msb_offset_move (2 mV comparator offset) | 1 cal LSB | 0 | not run | not run |
+| cal_step | 0.2 to 0.3 LSB | 0.252 LSB | 0.252 LSB | 0.252 LSB |
+| reset_ron | 2 kohm | 237 ohm | 326 ohm | 233 ohm |
+| track_settle | 0.25 LSB | 0.0006 LSB | 0.0006 LSB | 0.071 LSB |
+| sample_gate_stress (previous code 0, input at full scale) | 1.65 V | 1.16 V | 1.12 V | 1.24 V |
+| converter_gate_stress (whole converter run) | 1.65 V | 1.21 V | 1.22 V | 1.27 V |
+| logic_reset (unknown outputs after reset) | 0 | 0, in Icarus | | |
 
 The trim pins are held at zero in the converter bench, so the pattern converts untrimmed. The trim sequencer, the
-real-number model, the SNDR rows, the logic flow and the drawn array are not built yet; signoff/pending lists them
+real-number model, the SNDR rows, the logic flow and the drawn array are not built yet. signoff/pending lists them
 with every row that is not met.
 
 ## Getting started

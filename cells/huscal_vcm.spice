@@ -16,8 +16,9 @@ XRL5 L4 L5 VSS rhigh w=0.5u l=12u
 XRL6 L5 VSS VSS rhigh w=0.5u l=12u
 
 * Decoupling
-* About 9.6 pF takes the 2.2 pC that the precharge pushes in, so VCM rises by about 0.23 V
-* in cycle 15, and the tracking charge of cycle 0 takes it back.
+* About 9.6 pF takes the charge that the precharge pushes in through the reset switches. In the
+* converter run at tt VCM rose by about 0.14 V in cycle 15, and the tracking charge of cycle 0
+* took it back.
 XCD1 VCM VSS cap_cmim w=40u l=40u
 XCD2 VCM VSS cap_cmim w=40u l=40u
 XCD3 VCM VSS cap_cmim w=40u l=40u

@@ -47,7 +47,8 @@ top: code_error_lsb 1.125 and gain_lsb 2.57 against the row's 1 LSB. When the co
 tail pulls both top plates down by about 8 mV. The C9 plate at VSS recovered through its NMOS (about 1.5 kohm) and the
 one at VREF through a PMOS of about 2.5 kohm, so the common-mode kick turned into a differential error of about 1.5 mV,
 whose sign follows the code. Every plate driver now has its PMOS 3.5 times as wide as its NMOS, which matches the two
-resistances at tt (705 ohm and 2.67 kohm a micron), and the C9 driver is four times stronger. The next run at tt gave
+resistances at tt (705 ohm and 2.67 kohm for a 1 um device, from an ngspice operating point of each at the plate
+voltages), and the C9 NMOS is four times wider than before. The next run at tt gave
 every code of the pattern exactly (code_error_lsb 0).
 
 ## Operating point that never settled

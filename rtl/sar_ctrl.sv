@@ -60,18 +60,22 @@ module sar_ctrl (
   logic [3:0]  rounded_magnitude;
 
   // Resolve the current search trial
+  // DOUT high reads as a residue at or above the trial. The negative side finds the largest N-side count k that
+  // still leaves the residue below zero, so its floor is -(k + 1), the one's complement of k. Both signs then give
+  // floor(residue), and a residue on a whole step gives that step.
   always_comb begin
     trial_bit     = 4'b1000 >> (step[2:0] - 3'd4);
     search_result = (dout ^ search_negative) ? search_magnitude : (search_magnitude & ~trial_bit);
-    search_signed = search_negative ? -{1'b0, search_result} : {1'b0, search_result};
+    search_signed = {search_negative, search_result ^ {4{search_negative}}};
   end
 
   // Combine the two roles
-  // Round half away from zero. Both raw results lie within -15 to 15, so the half difference never saturates.
+  // Round half away from zero. The raw results lie within -16 to 15, so a difference of 31 rounds to 16, which
+  // saturates at 15.
   always_comb begin
     difference           = {search_signed[4], search_signed} - {raw_a[4], raw_a};
-    difference_magnitude = difference[5] ? -difference[4:0] : difference[4:0];
-    rounded_magnitude    = 4'((difference_magnitude + 5'd1) >> 1);
+    difference_magnitude = difference[5] ? 5'(-difference) : difference[4:0];
+    rounded_magnitude    = (difference_magnitude == 5'd31) ? 4'd15 : 4'((difference_magnitude + 5'd1) >> 1);
   end
 
   // Sequence the conversion frame and the measurement

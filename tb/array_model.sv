@@ -93,9 +93,11 @@ module array_model (
   end
 
   // Decide on the comparator clock
+  // An exact tie reads high, as the floor of both the output code and the role search counts it. The sums give
+  // exact ties, for example a whole unit of C9 error at the trial of two cal units.
   always @(posedge clkc) begin
     #0.5;
-    dout = (xn - xp + offset_mv * 1.0e-3) > 0.0;
+    dout = (xn - xp + offset_mv * 1.0e-3) >= 0.0;
   end
 
 endmodule

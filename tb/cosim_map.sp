@@ -47,6 +47,7 @@ bcal9 cal9 0 v = (1*(v(CALP16) - v(CALN16)) + 2*(v(CALP17) - v(CALN17)) + 4*(v(C
 * Comparator stand-in
 * Conversions compare the DAC with vcode; the C9 measurement nulls at +5.5 cal LSB falling and -3.5 rising;
 * force_high and force_low override it for one frame each.
+* The nulls sit on half steps, so no trial meets a tie, and the role floors are +5 and -4.
 vcode code 0 pwl(0 700.5 1140n 700.5 1140.1n 345.5)
 vhigh force_high 0 pwl(0 0 2140n 0 2140.1n 1 3140n 1 3140.1n 0)
 vlow force_low 0 pwl(0 0 3140n 0 3140.1n 1 4140n 1 4140.1n 0)

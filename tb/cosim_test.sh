@@ -19,7 +19,7 @@ sed "s|\$ROOT|$WORK|g" "$ROOT/tb/cosim_map.sp" > "$WORK/cosim_map.sp"
 
 echo "cosim_map: running ngspice"
 cd "$WORK"
-if ! timeout 600 ngspice -b cosim_map.sp > cosim_map.log 2>&1; then
+if ! ngspice -b cosim_map.sp > cosim_map.log 2>&1; then
     cat cosim_map.log
     echo "cosim_map: ngspice failed" >&2
     exit 1
@@ -27,7 +27,9 @@ fi
 
 # Compare each printed value with its expected value
 # Expected words: DP of code 700 is 1400 with the dummy low, CALP holds C9 +15, C7 +9 and C5 +3, CALN holds
-# C8 -12 and C6 -5, and the C9 measurement gives raw_a +5, raw_b -3, a difference of -8 and the code -4.
+# C8 -12 and C6 -5. The C9 measurement nulls at +5.5 cal LSB in role A and -3.5 in role B, so the floors give raw_a
+# +5 and raw_b -4 (28 as a 5-bit word), a difference of -9 (55 as a 6-bit word) and the code -4.5 rounded away from
+# zero to -5 (21 in sign-magnitude).
 failures=0
 checks=0
 expect() {
@@ -69,9 +71,9 @@ near caln_345 49232
 near data_high 1023
 near data_low 0
 near raw_a 5
-near raw_b 29
-near meas_diff 56
-near meas_code 20
+near raw_b 28
+near meas_diff 55
+near meas_code 21
 near meas_done 1.2
 expect clock_to_dvalid_ns 0.2 0.5
 

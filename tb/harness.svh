@@ -50,6 +50,22 @@
     total_failures += case_failures;
   endtask
 
+  // Stop a bench that runs past its cycle bound
+  // The bound is about four times the longest bench. A bench stopped here never prints its done line.
+  localparam int WATCHDOG_CYCLES = 5000;
+  int cycles_run = 0;
+
+  always @(posedge clk) begin
+    cycles_run++;
+    if (cycles_run >= WATCHDOG_CYCLES) begin
+      if (case_name == "")
+        case_name = "watchdog";
+      $display("case %s: fail (stopped by the watchdog)", case_name);
+      $display("watchdog: stopped after %0d clock cycles", cycles_run);
+      $finish;
+    end
+  end
+
   // Count rising edges since reset release
   int edges = 0;
   always @(posedge clk)

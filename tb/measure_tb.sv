@@ -11,8 +11,31 @@ module measure_tb;
   int control_failures = 0;
   bit control_check = 1'b0;
 
-  always @(posedge clkc)
-    if (meas) decisions++;
+  // Read each role's residue at its sign decision
+  // The residue is in cal LSB of the side whose array the search raises, which is what each trial subtracts.
+  real residue_a = 0.0;
+  real residue_b = 0.0;
+  int  residue_failures = 0;
+
+  function automatic real seen_residue();
+    real difference = model.xn - model.xp + model.offset_mv * 1.0e-3;
+    return difference * model.total(difference < 0.0) / (model.cal_weight(0) * model.VREF);
+  endfunction
+
+  always @(posedge clkc) begin
+    if (meas) begin
+      decisions++;
+      if (decisions == 1 || decisions == 6) begin
+        #0.25;
+        if (calp[4*meas_sel +: 4] != 4'd0 || caln[4*meas_sel +: 4] != 4'd0)
+          residue_failures++;
+        if (decisions == 1)
+          residue_a = seen_residue();
+        else
+          residue_b = seen_residue();
+      end
+    end
+  end
 
   always @(posedge clk) begin
     if (control_check && meas && !meas_done) begin
@@ -34,19 +57,36 @@ module measure_tb;
     return (value < 0.0) ? -magnitude : magnitude;
   endfunction
 
+  // Floor of a residue, clipped to the 5-bit raw range
+  // A residue within 1e-9 cal LSB of a whole step is taken as on it, because the model's sums miss an exact tie
+  // there by rounding only, while the comparator sees the tie.
+  function automatic int residue_floor(input real residue);
+    int value = $rtoi($floor(residue + 1.0e-9));
+    if (value > 15) value = 15;
+    if (value < -16) value = -16;
+    return value;
+  endfunction
+
+  function automatic real absolute(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
   int found[5] = '{0, 0, 0, 0, 0};
 
-  // Compute the trim code of C(5+select) from the model's capacitances
-  function automatic int computed_code(input int select);
+  // Compute the unrounded trim code of C(5+select) from the model's capacitances
+  function automatic real computed_value(input int select);
     int own = 6 + select;
     real own_sum = 2.0 * main_weight(own) + model.error_p[own] + model.error_n[own];
     real lower_sum = 0.0;
-    int code;
     for (int k = 0; k < own; k++)
       lower_sum += 2.0 * main_weight(k) + model.error_p[k] + model.error_n[k];
     for (int j = 0; j < select; j++)
       lower_sum += 0.5 * real'(found[j]);
-    code = round_away(-2.0 * (own_sum - lower_sum));
+    return -2.0 * (own_sum - lower_sum);
+  endfunction
+
+  function automatic int computed_code(input int select);
+    int code = round_away(computed_value(select));
     if (code > 15) code = 15;
     if (code < -15) code = -15;
     return code;
@@ -56,10 +96,12 @@ module measure_tb;
   task automatic measure(input int select, output int a, output int b, output int code);
     int cycles = 0;
     int difference;
+    int rounded;
     @(negedge clk);
     meas_sel = select[2:0];
     meas = 1'b1;
     control_failures = 0;
+    residue_failures = 0;
     control_check = 1'b1;
 
     // Count decisions from the entry edge, after any pending conversion decision
@@ -81,8 +123,16 @@ module measure_tb;
     code = trim_value(meas_code);
     difference = $signed(meas_diff);
     check(difference == b - a, $sformatf("meas_diff %0d against %0d - %0d", difference, b, a));
-    check(code == round_away(real'(b - a) / 2.0), $sformatf("meas_code %0d from difference %0d", code, b - a));
+    rounded = round_away(real'(b - a) / 2.0);
+    if (rounded > 15) rounded = 15;
+    if (rounded < -15) rounded = -15;
+    check(code == rounded, $sformatf("meas_code %0d from difference %0d", code, b - a));
     check(!(meas_code[4] && meas_code[3:0] == 4'd0), "negative zero code");
+
+    // Check both roles against the floors of their residues
+    check(residue_failures == 0, "cal array driven at a sign decision");
+    check(a == residue_floor(residue_a), $sformatf("raw_a %0d for a residue of %f", a, residue_a));
+    check(b == residue_floor(residue_b), $sformatf("raw_b %0d for a residue of %f", b, residue_b));
 
     // Hold the results while meas stays high
     repeat (5) @(negedge clk);
@@ -122,6 +172,10 @@ module measure_tb;
 
   int a, b, code, expected;
   bit whole_unit_exact;
+  real fraction_errors[5] = '{1.3, -1.3, 0.6, -0.6, 0.25};
+  real fraction_offsets[3] = '{0.0, 0.7, -0.9};
+  int negative_fractions = 0;
+  int positive_fractions = 0;
 
   initial begin
     $display("measurement bench");
@@ -142,7 +196,8 @@ module measure_tb;
     end_case();
 
     // Measure a C9 error alone
-    // A whole unit sits on a comparator tie at the trial of 2 cal units, so that case is held to 1 cal LSB.
+    // Opposite residues give floors that add up to -1, or to 0 on a whole step. A single pair can land one code
+    // from the rounded computed code, because a fraction in both roles leaves a half step that rounds away from zero.
     begin_case("c9_error_alone");
     clear_model();
     foreach (found[j])
@@ -151,13 +206,13 @@ module measure_tb;
     expected = computed_code(4);
     measure(4, a, b, code);
     $display("  C9 1.1 units heavy on P: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
-    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
-    check(code == expected, $sformatf("code %0d, computed %0d", code, expected));
+    check(a > 0 && (a + b == -1 || a + b == 0), $sformatf("raw results %0d and %0d not opposite floors", a, b));
+    check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
     model.error_p[10] = 1.0;
     expected = computed_code(4);
     measure(4, a, b, code);
     $display("  C9 1.0 unit heavy on P: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
-    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
+    check(a > 0 && (a + b == -1 || a + b == 0), $sformatf("raw results %0d and %0d not opposite floors", a, b));
     check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
     whole_unit_exact = (code == expected);
     model.error_p[10] = 0.0;
@@ -165,13 +220,72 @@ module measure_tb;
     expected = computed_code(4);
     measure(4, a, b, code);
     $display("  C9 1.3 units light on N: raw_a %3d raw_b %3d code %3d computed %3d", a, b, code, expected);
-    check(a == -b && a != 0, $sformatf("raw results %0d and %0d not equal and opposite", a, b));
+    check(a < 0 && (a + b == -1 || a + b == 0), $sformatf("raw results %0d and %0d not opposite floors", a, b));
     check(code - expected <= 1 && expected - code <= 1, $sformatf("code %0d, computed %0d", code, expected));
     end_case();
 
     // Report the whole-unit tie exactly
-    // Each role's search truncates toward zero, so a code on a tie comes out one step short; this stays a listed miss.
+    // A whole unit puts role A on a comparator tie at the trial of 2 cal units, where a search that truncates toward
+    // zero came out one step short. It stays a listed miss, so a regression reads miss rather than failing the run.
     $display("case c9_whole_unit_exact: %s", whole_unit_exact ? "pass" : "miss");
+
+    // Measure fractional C9 errors of both signs, with and without an offset
+    // Each raw result is the floor of its residue, so it loses a fraction in [0, 1). The unrounded half difference
+    // meas_diff / 2 therefore lies strictly within 0.5 cal LSB of half the residue difference, and the code, which
+    // rounds it by up to another half step, strictly within 1 cal LSB. Half the residue difference must also match
+    // the code computed from the capacitances within 0.05 cal LSB, because the two sides' totals differ by only
+    // a few units in about 1080.
+    begin_case("c9_fractional_errors");
+    clear_model();
+    foreach (found[j])
+      found[j] = 0;
+    foreach (fraction_offsets[i]) begin
+      foreach (fraction_errors[e]) begin
+        real half_difference, exact, computed;
+        model.offset_mv = fraction_offsets[i];
+        model.error_p[10] = fraction_errors[e];
+        computed = computed_value(4);
+        measure(4, a, b, code);
+        half_difference = real'($signed(meas_diff)) / 2.0;
+        exact = (residue_b - residue_a) / 2.0;
+        $display("  C9 %+5.2f units, offset %+4.1f mV: residue A %+7.3f B %+7.3f, raw A %3d B %3d, diff %3d, code %3d, computed %+6.3f",
+                 fraction_errors[e], fraction_offsets[i], residue_a, residue_b, a, b, $signed(meas_diff), code, computed);
+        check(absolute(half_difference - exact) < 0.5, $sformatf("half difference %f against %f", half_difference, exact));
+        check(absolute(real'(code) - exact) < 1.0, $sformatf("code %0d against %f", code, exact));
+        check(absolute(exact - computed) < 0.05, $sformatf("residues give %f, capacitances %f", exact, computed));
+        if (residue_a < 0.0 || residue_b < 0.0) negative_fractions++;
+        if (residue_a > 0.0 || residue_b > 0.0) positive_fractions++;
+      end
+    end
+    check(negative_fractions > 0 && positive_fractions > 0, "residues of one sign only");
+    end_case();
+
+    // Measure a computed code of +1.72
+    // The first mismatch sample of msb_trim computed this code, and the search that truncated toward zero gave raw A
+    // -1, raw B +1 and code 1.
+    begin_case("c9_computed_plus_1_72");
+    clear_model();
+    model.error_p[10] = -0.86;
+    expected = computed_code(4);
+    measure(4, a, b, code);
+    $display("  C9 0.86 units light on P: raw_a %3d raw_b %3d diff %3d code %3d computed %+6.3f", a, b,
+             $signed(meas_diff), code, computed_value(4));
+    check(a == -2 && b == 1 && code == 2, $sformatf("raw results %0d and %0d, code %0d", a, b, code));
+    end_case();
+
+    // Clip both roles and saturate the code
+    // Raw results of 15 and -16 make a difference of 31, whose half rounds to 16 and saturates at 15.
+    begin_case("c9_out_of_range_saturates");
+    clear_model();
+    model.error_p[10] = 9.0;
+    measure(4, a, b, code);
+    $display("  C9 9 units heavy on P: raw_a %3d raw_b %3d diff %3d code %3d", a, b, $signed(meas_diff), code);
+    check(a == 15 && b == -16 && code == -15, $sformatf("raw results %0d and %0d, code %0d", a, b, code));
+    model.error_p[10] = -9.0;
+    measure(4, a, b, code);
+    $display("  C9 9 units light on P: raw_a %3d raw_b %3d diff %3d code %3d", a, b, $signed(meas_diff), code);
+    check(a == -16 && b == 15 && code == 15, $sformatf("raw results %0d and %0d, code %0d", a, b, code));
+    end_case();
 
     // Measure a C9 error with an offset
     begin_case("offset_and_c9_error");

@@ -9,12 +9,16 @@ compile_bench reset_tb || exit 1
 
 echo "running reset_tb"
 log="$BUILD/reset_tb.log"
-if ! timeout 300 vvp -n "$BUILD/reset_tb.vvp" > "$log" 2>&1; then
+if ! vvp -n "$BUILD/reset_tb.vvp" > "$log" 2>&1; then
     cat "$log"
     echo "reset_tb did not run to the end" >&2
     exit 1
 fi
 cat "$log"
+if grep -q '^watchdog:' "$log"; then
+    echo "reset_tb was stopped by its watchdog" >&2
+    exit 1
+fi
 
 # Require exactly one count line
 count=$(grep -cE '^unknown_outputs = [0-9]+$' "$log")

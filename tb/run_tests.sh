@@ -28,12 +28,16 @@ run_bench() {
         record "$name (compile)" fail
         return
     fi
-    if ! timeout 600 vvp -n "$BUILD/$name.vvp" > "$log" 2>&1; then
+    if ! vvp -n "$BUILD/$name.vvp" > "$log" 2>&1; then
         cat "$log"
         record "$name (run)" fail
         return
     fi
     cat "$log"
+    if grep -q '^watchdog:' "$log"; then
+        record "$name (watchdog)" fail
+        return
+    fi
     if ! grep -q '^bench done' "$log"; then
         record "$name (did not finish)" fail
         return
@@ -74,7 +78,7 @@ fi
 
 # Synthesis
 echo "== synthesis"
-if (cd "$ROOT" && timeout 600 yosys -q -l "$BUILD/synth.log" -p "read_slang rtl/sar_ctrl.sv; synth -top sar_ctrl; stat" > /dev/null 2>&1); then
+if (cd "$ROOT" && yosys -q -l "$BUILD/synth.log" -p "read_slang rtl/sar_ctrl.sv; synth -top sar_ctrl; stat" > /dev/null 2>&1); then
     cells=$(sed -n '/^3\. Printing statistics/,$p' "$BUILD/synth.log" | grep -E '^\s+[0-9]+ cells$' | awk '{ print $1 }')
     latches=$(sed -n '/^3\. Printing statistics/,$p' "$BUILD/synth.log" | grep -ciE '\$_(S?R?DLATCH|DLATCH)' || true)
     echo "  sar_ctrl: ${cells:-no} cells, $latches latch types"

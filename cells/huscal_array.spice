@@ -101,21 +101,6 @@ XA64 X K huscal_cu64
 XA8 X K huscal_cu8
 XA4 X K huscal_cu4
 XA2 X K huscal_cu2
-
-* Wire estimates until the array is drawn
-CWX X VSS 30f
-CWK K VSS 3f
-CW10 B10 VSS 100f
-CW9 B9 VSS 50f
-CW8 B8 VSS 25f
-CW7 B7 VSS 13f
-CW6 B6 VSS 7f
-CW5 B5 VSS 4f
-CW4 B4 VSS 2f
-CW3 B3 VSS 1f
-CW2 B2 VSS 0.6f
-CW1 B1 VSS 0.4f
-CW0 B0 VSS 0.4f
 .ends huscal_half
 
 .subckt huscal_array XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0

@@ -2,15 +2,19 @@
 
 import measure
 import simulate
-from simulate import FIRST_EDGE, PERIOD, bus
+from simulate import PERIOD, bus
 
 FRAME = 16
 LEVELS = 8
+WARMUP = 3
 SOURCE_OHMS = 1e3
 INPUT_EDGE = 10e-9
 COMMON_MODE = 0.5
 CORE = "xdut.xcore"
 PLATES = range(11)
+BEFORE_DECISION = 1e-9
+STEP = 2e-9
+TRIM_PINS = 25
 
 
 def stress_pairs():
@@ -27,12 +31,16 @@ def stress_pairs():
 
 
 def edge(index):
-    return FIRST_EDGE + index * PERIOD
+    return simulate.first_edge() + index * PERIOD
 
 
-def input_sources(levels, vref):
-    """PWL inputs: a warm-up frame at the first level, then one level a frame, stepping as tracking starts."""
-    steps = [levels[0]] + list(levels)
+def frame_levels(levels):
+    """The input of every frame: the first level while VCM settles, then the pattern."""
+    return [levels[0]] * WARMUP + list(levels)
+
+
+def input_sources(steps):
+    """PWL inputs, one level a frame, stepping as tracking starts."""
     points = {"p": [(0.0, COMMON_MODE + steps[0] / 2)], "n": [(0.0, COMMON_MODE - steps[0] / 2)]}
     for frame in range(1, len(steps)):
         start = edge(FRAME * frame)
@@ -42,62 +50,139 @@ def input_sources(levels, vref):
     return {side: " ".join(f"{time:.6e} {volts:.6f}" for time, volts in pairs) for side, pairs in points.items()}
 
 
-def deck(where, levels):
-    frames = len(levels) + 1
-    stop = edge(FRAME * frames - 1) + 40e-9
-    sources = input_sources(levels, where["vref"])
-    lines = [f"* huscal converter at {where['name']}", *simulate.includes(where), "",
-             *simulate.supplies_and_clock(),
-             "* Eight-level pattern through 1 kohm a side",
-             f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
-             f"VINNS inns 0 PWL({sources['n']})", f"RINN inns inn {SOURCE_OHMS:g}", "",
-             "* Trim pins held low",
-             "VTRIM tlow 0 0", "VMODE tmode 0 0", "",
-             "XDUT vdd 0 vref inp inn clk rst_n tmode",
-             "+ " + " ".join(["tlow"] * 25),
-             f"+ {bus('data', 9)} dvalid huscal", "",
-             "* Start from the reset state, not from an operating point",
-             simulate.initial_conditions(CORE), "",
-             ".control",
-             f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
-             "save " + " ".join(sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})),
-             f"tran 0.5n {stop:.6e} uic"]
-    for frame in range(1, frames):
-        sample = edge(FRAME * frame + 15) + PERIOD / 2
-        lines.append(f"meas tran valid_{frame} find v(dvalid) at={sample:.6e}")
-        lines += [f"meas tran bit_{frame}_{bit} find v(data{bit}) at={sample:.6e}" for bit in range(10)]
-    start, end = edge(FRAME), edge(FRAME * frames)
+def deck(where, steps):
+    sources = input_sources(steps)
+    return "\n".join([
+        f"* huscal converter at {where['name']}", *simulate.includes(where), "",
+        *simulate.supplies_and_clock(),
+        "* Input pattern through 1 kohm a side",
+        f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
+        f"VINNS inns 0 PWL({sources['n']})", f"RINN inns inn {SOURCE_OHMS:g}", "",
+        "* Trim pins, set once the sample's capacitances are read",
+        *[f"VTRIM{pin} trim{pin} 0 0" for pin in range(TRIM_PINS)],
+        "VMODE tmode 0 0", "",
+        "XDUT vdd 0 vref inp inn clk rst_n tmode",
+        f"+ {bus('trim', TRIM_PINS - 1)}",
+        f"+ {bus('data', 9)} dvalid huscal", "",
+        ".end", ""])
+
+
+def trim(where, session):
+    """Codes of C5 to C9 from this sample's capacitances, applied to the trim pins."""
+    capacitors = simulate.array_capacitors(where, session, f"{CORE}.xarray")
+    weights = measure.array_weights(capacitors)
+    main, cal_p, cal_n = measure.lsb_weights(weights)
+    walk = measure.trim_walk(main, cal_p, cal_n)
+    word = 0
+    for cap, code in enumerate(walk["codes"]):
+        word |= measure.trim_bits(code) << (5 * cap)
+    session.command([f"alter vtrim{pin} dc = {where['vdd'] if word >> pin & 1 else 0}" for pin in range(TRIM_PINS)])
+    return walk, main, cal_p, cal_n
+
+
+def measurements(frames):
+    """Control lines that read every frame: code, VCM at sampling, X at the MSB trial, after the last bit and at
+    each decision."""
+    top = f"{CORE}.x"
+    lines = [f"let xdiff = v({top}p) - v({top}n)", f"let xcm = (v({top}p) + v({top}n)) / 2"]
+    for frame in range(frames):
+        base = FRAME * frame
+        data = edge(base + 15) + PERIOD / 2
+        lines.append(f"meas tran valid_{frame} find v(dvalid) at={data:.6e}")
+        lines += [f"meas tran bit_{frame}_{bit} find v(data{bit}) at={data:.6e}" for bit in range(10)]
+        lines.append(f"meas tran vcm_{frame} find v({CORE}.vcm) at={edge(base + 3):.6e}")
+        lines.append(f"meas tran xmsb_{frame} find xdiff at={edge(base + 4) + PERIOD / 2 - BEFORE_DECISION:.6e}")
+        lines.append(f"meas tran xend_{frame} find xdiff at={edge(base + 15) - BEFORE_DECISION:.6e}")
+        lines += [f"meas tran xcm_{frame}_{cycle} find xcm at={edge(base + cycle) + PERIOD / 2 - BEFORE_DECISION:.6e}"
+                  for cycle in range(4, 14)]
+    start, end = edge(FRAME * WARMUP), edge(FRAME * frames)
     lines += [f"meas tran supply_current avg i(vdds) from={start:.6e} to={end:.6e}",
               f"meas tran reference_current avg i(vrefs) from={start:.6e} to={end:.6e}",
               *[f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in stress_pairs()],
-              *[f"print stress_{name}" for name, _, _ in stress_pairs()],
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              *[f"print stress_{name}" for name, _, _ in stress_pairs()]]
+    return lines
+
+
+def codes_of(where, found, frames):
+    codes = []
+    for frame in range(frames):
+        if measure.word([found[f"valid_{frame}"]], where["vdd"]) != 1:
+            raise measure.MeasureError(f"no DVALID for frame {frame}")
+        codes.append(measure.word([found[f"bit_{frame}_{bit}"] for bit in range(9, -1, -1)], where["vdd"]))
+    return codes
+
+
+def start_up(codes):
+    """Frame from which every warm-up code stays within 1 LSB of the settled one, the last of the warm-up."""
+    settled = codes[WARMUP - 1]
+    first = WARMUP - 1
+    while first > 0 and abs(codes[first - 1] - settled) <= 1:
+        first -= 1
+    return first
 
 
 def main():
     where = simulate.corner()
     levels, targets = measure.pattern(LEVELS, where["vref"])
+    steps = frame_levels(levels)
+    frames = len(steps)
     ideal = [measure.ideal_code(level, where["vref"]) for level in levels]
-    output = simulate.run(where, "converter", deck(where, levels), minutes=35)
+    stop = edge(FRAME * frames - 1) + 40e-9
 
-    names = [f"valid_{frame}" for frame in range(1, LEVELS + 1)]
-    names += [f"bit_{frame}_{bit}" for frame in range(1, LEVELS + 1) for bit in range(10)]
+    session = simulate.Session(where, "converter", deck(where, steps))
+    walk, main_lsb, cal_p, cal_n = trim(where, session)
+    saved = sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})
+    session.command([f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
+                     f"save v({CORE}.xp) v({CORE}.xn) " + " ".join(saved),
+                     f"tran {STEP:g} {stop:.6e} uic"])
+    output = session.command(measurements(frames))
+    session.close()
+
+    names = [f"{kind}_{frame}" for frame in range(frames) for kind in ("valid", "vcm", "xmsb", "xend")]
+    names += [f"bit_{frame}_{bit}" for frame in range(frames) for bit in range(10)]
+    names += [f"xcm_{frame}_{cycle}" for frame in range(WARMUP, frames) for cycle in range(4, 14)]
     stresses = [f"stress_{name}" for name, _, _ in stress_pairs()]
     found = measure.values(output, names + ["supply_current", "reference_current"] + stresses)
-    codes = []
-    for frame in range(1, LEVELS + 1):
-        if measure.word([found[f"valid_{frame}"]], where["vdd"]) != 1:
-            raise measure.MeasureError(f"no DVALID for conversion {frame}")
-        codes.append(measure.word([found[f"bit_{frame}_{bit}"] for bit in range(9, -1, -1)], where["vdd"]))
-    result = measure.static_errors(codes, ideal)
-    power = measure.power_uw([(where["vdd"], -found["supply_current"]), (where["vref"], -found["reference_current"])])
+    codes = codes_of(where, found, frames)
+    pattern = range(WARMUP, frames)
 
-    print("note: trim pins held at zero; the pattern converts untrimmed")
-    for level, target, code in zip(levels, targets, codes):
-        print(f"note: input {level * 1e3:+.2f} mV ideal {target} code {code}")
+    # Trim
+    print(f"note: trim codes C5 to C9 {walk['codes']}, computed from this run's capacitances")
+    print("note: untrimmed errors C5 to C9 against their lower sums "
+          + " ".join(f"{error:+.3f}" for error in walk["untrimmed"]) + " LSB")
+    print(f"note: cal step of C9's P array {cal_p[4][0]:.4f} LSB, bottom group {sum(main_lsb[:6]):.4f} LSB")
+    print(f"msb_untrimmed_lsb = {walk['untrimmed'][-1]:.4f}")
+
+    # Start-up
+    first = start_up(codes)
+    for frame in range(WARMUP):
+        print(f"note: warm-up frame {frame}: VCM {found[f'vcm_{frame}']:.4f} V at sampling, code {codes[frame]}")
+    print(f"note: RST_N released at {(simulate.first_edge() - PERIOD / 2) * 1e6:.3f} us, VDD ramped from 0 V at 0 us")
+    print(f"startup_us = {(edge(FRAME * first + 15) + 1e-9) * 1e6:.3f}")
+
+    # VCM over the pattern
+    settled = found[f"vcm_{frames - 1}"]
+    drift = max(abs(found[f"vcm_{frame}"] - settled) for frame in pattern)
+    print(f"vcm_drift_mv = {drift * 1e3:.3f}")
+    print(f"x_cm_min_v = {min(found[f'xcm_{frame}_{cycle}'] for frame in pattern for cycle in range(4, 14)):.4f}")
+
+    # Codes and residues
+    result = measure.static_errors([codes[frame] for frame in pattern], ideal)
+    errors, attenuations = measure.residue_errors(levels, [codes[frame] for frame in pattern],
+                                                  [found[f"xmsb_{frame}"] for frame in pattern],
+                                                  [found[f"xend_{frame}"] for frame in pattern], where["vref"])
+    for frame, level, target, error, attenuation in zip(pattern, levels, targets, errors, attenuations):
+        print(f"note: input {level * 1e3:+.2f} mV ideal {target} code {codes[frame]} residue error {error:+.3f} LSB "
+              f"attenuation {attenuation:.4f} VCM {found[f'vcm_{frame}']:.4f} V")
     for name in ("code_error_lsb", "offset_lsb", "gain_lsb"):
         print(f"{name} = {result[name]:.4f}")
+    # Remove the offset from the residues, as from the codes
+    offset = sum(errors) / len(errors)
+    print(f"residue_offset_lsb = {offset:.4f}")
+    print(f"residue_error_lsb = {max(abs(error - offset) for error in errors):.4f}")
+
+    # Power and stress
+    power = measure.power_uw([(where["vdd"], -found["supply_current"]), (where["vref"], -found["reference_current"])])
     print(f"power_uw = {power:.3f}")
     worst = max(stresses, key=lambda name: found[name])
     print(f"note: largest gate-to-terminal voltage on {worst[len('stress_'):]}")

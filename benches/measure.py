@@ -1,6 +1,5 @@
 """huscal bench measurements"""
 
-import itertools
 import re
 
 BITS = 10
@@ -95,27 +94,6 @@ def power_uw(supplies):
     return total * 1e6
 
 
-# Trim code from capacitances
-
-def trim_code(main, lower, cal_weight):
-    """Expected signed code of a main capacitor against the sum below it, in cal LSB.
-
-    main and lower are the capacitances of the capacitor and of its lower group on the P and N sides;
-    cal_weight is what one cal unit weighs on X, in the same unit. The code cancels the sum of both
-    sides' excess, so it has the opposite sign."""
-    if cal_weight <= 0:
-        raise MeasureError("the cal weight must be positive")
-    excess = (main[0] - lower[0]) + (main[1] - lower[1])
-    return -excess / cal_weight
-
-
-def cal_weight(unit, coupling, node_total):
-    """Weight of a cal capacitor on X through the coupling capacitor, K holding node_total besides it."""
-    if min(unit, coupling, node_total) <= 0:
-        raise MeasureError("capacitances must be positive")
-    return unit * coupling / (coupling + node_total)
-
-
 # ngspice output
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
@@ -134,11 +112,128 @@ def values(text, names):
     return {name: found[name.lower()] for name in names}
 
 
-# Capacitor names
+# Array weights
 
-def unit_names(path, size):
-    """Names of the unit capacitors in a binary group of huscal_array, as ngspice flattens them."""
-    if size < 1 or size & (size - 1):
-        raise MeasureError(f"a group of {size} units is no power of two")
-    for choice in itertools.product("12", repeat=size.bit_length() - 1):
-        yield ".".join([path, *(f"x{branch}" for branch in choice), "xc", "c1"])
+MAIN = 11
+TRIMMED = range(6, 11)
+CAL_BITS = 4
+LIMIT = 15
+
+
+def array_weights(capacitors):
+    """What one volt on each driven net of huscal_array moves its side's top plate by, as a fraction.
+
+    capacitors are (net, net, farads) in the array's own net names. X and K of a side float and couple through
+    CA, and every other net is driven, so the two nodes are solved together. Loads on X outside the array (the
+    comparator, the reset switch) scale a side's weights alike and are left out."""
+    weights = {}
+    for side in ("p", "n"):
+        top, node = f"x{side}", f"k{side}"
+        total = {top: 0.0, node: 0.0}
+        coupling = {top: {}, node: {}}
+        for first, second, farads in capacitors:
+            if farads is None or farads != farads or farads < 0:
+                raise MeasureError(f"capacitor {first}-{second} has no valid value: {farads!r}")
+            for here, there in ((first, second), (second, first)):
+                if here in total and there != here:
+                    total[here] += farads
+                    coupling[here][there] = coupling[here].get(there, 0.0) + farads
+        between = coupling[top].get(node, 0.0)
+        determinant = total[top] * total[node] - between ** 2
+        if total[top] <= 0 or total[node] <= 0 or determinant <= 0:
+            raise MeasureError(f"side {side} has no array on {top} and {node}")
+
+        def moved(net):
+            return (coupling[top].get(net, 0.0) * total[node] + between * coupling[node].get(net, 0.0)) / determinant
+
+        main = [moved(f"b{side}{index}") for index in range(MAIN)]
+        cal = [[moved(f"c{side}{CAL_BITS * cap + bit}") for bit in range(CAL_BITS)] for cap in range(len(TRIMMED))]
+        if min(main) <= 0 or min(min(bits) for bits in cal) <= 0:
+            raise MeasureError(f"side {side}: a main or cal net does not reach {top}")
+        weights[side] = {"main": main, "cal": cal}
+    return weights
+
+
+def lsb_weights(weights):
+    """Differential weights in main LSB: a main capacitor moves both sides, a cal bit one side only."""
+    unit = (sum(weights["p"]["main"]) + sum(weights["n"]["main"])) / (2 * 1024)
+    main = [(p + n) / (2 * unit) for p, n in zip(weights["p"]["main"], weights["n"]["main"])]
+    cal_p = [[bit / (2 * unit) for bit in bits] for bits in weights["p"]["cal"]]
+    cal_n = [[bit / (2 * unit) for bit in bits] for bits in weights["n"]["cal"]]
+    return main, cal_p, cal_n
+
+
+# Trim codes from capacitances
+
+def cal_value(code, bits_p, bits_n):
+    """Weight that a signed code adds to its capacitor: the P array raises it, the N array lowers it."""
+    if not isinstance(code, int) or abs(code) > LIMIT:
+        raise MeasureError(f"not a trim code: {code!r}")
+    bits = bits_p if code > 0 else bits_n
+    value = sum(bits[bit] for bit in range(CAL_BITS) if abs(code) >> bit & 1)
+    return value if code > 0 else -value
+
+
+def trim_walk(main, cal_p, cal_n):
+    """Codes of C5 to C9, found from C5 upward with each remainder carried into the next target.
+
+    main holds the eleven differential weights (index 10 is C9, 0 the dummy), cal_p and cal_n the weights of the
+    four cal bits of C5 to C9 on each side, all in one unit. Each capacitor is set to the trimmed sum below it plus
+    the remainders left below, so the trimmed array is binary in the bottom group and a remainder on C5 stays a
+    remainder of C5 instead of doubling on every capacitor above it."""
+    if len(main) != MAIN or len(cal_p) != len(TRIMMED) or len(cal_n) != len(TRIMMED):
+        raise MeasureError(f"need {MAIN} main weights and {len(TRIMMED)} cal arrays a side")
+    for value in [*main, *(bit for bits in (*cal_p, *cal_n) for bit in bits)]:
+        if not isinstance(value, (int, float)) or value != value or value <= 0:
+            raise MeasureError(f"weights must be positive numbers, got {value!r}")
+    if any(len(bits) != CAL_BITS for bits in (*cal_p, *cal_n)):
+        raise MeasureError(f"a cal array has {CAL_BITS} bits")
+
+    trimmed = list(main)
+    carried = 0.0
+    codes, untrimmed, remainders = [], [], []
+    for cap, index in enumerate(TRIMMED):
+        untrimmed.append(main[index] - sum(main[:index]))
+        wanted = sum(trimmed[:index]) + carried - main[index]
+        code = min(range(-LIMIT, LIMIT + 1),
+                   key=lambda c: (abs(cal_value(c, cal_p[cap], cal_n[cap]) - wanted), abs(c)))
+        added = cal_value(code, cal_p[cap], cal_n[cap])
+        trimmed[index] = main[index] + added
+        carried += wanted - added
+        codes.append(code)
+        remainders.append(wanted - added)
+    return {"codes": codes, "untrimmed": untrimmed, "remainders": remainders, "trimmed": trimmed}
+
+
+def trim_bits(code):
+    """Sign-magnitude bits of a code, sign on top, as TRIM_IN carries them."""
+    if not isinstance(code, int) or abs(code) > LIMIT:
+        raise MeasureError(f"not a trim code: {code!r}")
+    return (16 if code < 0 else 0) | abs(code)
+
+
+# Residue after a conversion
+
+def residue_errors(levels, codes, x_msb, x_end, vref=1.0):
+    """Residue error of each conversion in LSB, with the attenuation found at its MSB trial.
+
+    x_msb is the top-plate difference (P less N) at the MSB trial and x_end after the last bit, both in volts.
+    The residue that the produced code calls for is the input less that code's DAC level, so a comparator offset
+    that moves a code moves the call with it and does not show here."""
+    if not (len(levels) == len(codes) == len(x_msb) == len(x_end)) or not levels:
+        raise MeasureError("need one level, code, MSB and end value a conversion")
+    lsb = vref / (CODES / 2)
+    errors, attenuations = [], []
+    for level, code, msb, end in zip(levels, codes, x_msb, x_end):
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise MeasureError(f"not a {BITS}-bit code: {code!r}")
+        if abs(level) < 0.05 * vref:
+            raise MeasureError(f"an input of {level * 1e3:.1f} mV is too near mid-scale to give the attenuation")
+        attenuation = -msb / level
+        if not 0.3 < attenuation < 1.2:
+            raise MeasureError(f"attenuation {attenuation:.3f} at {level * 1e3:.1f} mV: the MSB trial did not act")
+        measured = -end / attenuation
+        called = level - (code - CODES / 2) * lsb
+        errors.append((measured - called) / lsb)
+        attenuations.append(attenuation)
+    return errors, attenuations

@@ -5,34 +5,12 @@ import re
 
 import measure
 import simulate
-from simulate import FIRST_EDGE, PERIOD, bus
+from simulate import PERIOD, bus
 
-CYCLES = 28
-ARRAY = "c.xcore.xarray.xside{side}"
-MAIN = {10: 512, 9: 256, 8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
-CAL = {3: 8, 2: 4, 1: 2, 0: 1}
-COUPLING = {64: 64, 8: 8, 4: 4, 2: 2}
-
-
-def sums():
-    """ngspice lines that add up the sample's capacitances: C9, its lower group, its cal array, node K and CA."""
-    lines = []
-    for side in ("p", "n"):
-        array = ARRAY.format(side=side)
-        groups = {
-            "main": [(f"{array}.xm10", 512)],
-            "lower": [(f"{array}.xm{index}", size) for index, size in MAIN.items() if index < 10],
-            "cal": [(f"{array}.xk{16 + bit}", size) for bit, size in CAL.items()],
-            "knode": [(f"{array}.xk{4 * cap + bit}", size) for cap in range(5) for bit, size in CAL.items()],
-            "coupling": [(f"{array}.xa{size}", size) for size in COUPLING],
-        }
-        for name, members in groups.items():
-            total = f"{name}_{side}"
-            lines.append(f"let {total} = 0")
-            lines += [f"let {total} = {total} + @{unit}[capacitance]" for path, size in members for unit in measure.unit_names(path, size)]
-        lines.append(f"let knode_{side} = knode_{side} + @{array}.cwk[capacitance]")
-        lines += [f"print {name}_{side}" for name in groups]
-    return lines
+WAIT_EDGES = 96
+PRESET_HOLD = 31
+CYCLES = 28 + PRESET_HOLD
+CORE = "xcore"
 
 
 def core_lines(offset_mv):
@@ -54,32 +32,48 @@ def core_lines(offset_mv):
     return (shifted + "\n" + variant).split("\n"), "huscal_core_offset"
 
 
+def edge(index):
+    return simulate.first_edge(WAIT_EDGES) + index * PERIOD
+
+
 def deck(where, offset_mv):
-    stop = FIRST_EDGE + CYCLES * PERIOD
     extra, core = core_lines(offset_mv)
-    lines = [f"* huscal C9 trim at {where['name']}", *simulate.includes(where), *extra, "",
-             *simulate.supplies_and_clock(),
-             "* Measure C9 with no codes on the lower capacitors",
-             "VHIGH high 0 {vdd}", "VLOW low 0 0",
-             "VINP inp 0 0.5", "VINN inn 0 0.5", "",
-             "XCORE vdd 0 vref inp inn smp rst hold pre clkc",
-             f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)} dout {core}",
-             "XLOGIC clk rst_n high high low low dout",
-             "+ " + " ".join(["low"] * 25),
-             "+ smp rst hold pre clkc",
-             f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)}",
-             f"+ {bus('data', 9)} dvalid",
-             f"+ {bus('rawa', 4)} {bus('rawb', 4)} {bus('md', 5)} {bus('mc', 4)} mdone huscal_ctrl", "",
-             "* Start from the reset state, not from an operating point",
-             simulate.initial_conditions("xcore"), "",
-             ".control",
-             "save v(mdone) " + " ".join(f"v(mc{bit}) v(rawa{bit}) v(rawb{bit})" for bit in range(5)),
-             f"tran 0.5n {stop:.6e} uic"]
-    read = stop - PERIOD / 4
-    lines.append(f"meas tran done find v(mdone) at={read:.6e}")
+    return "\n".join([
+        f"* huscal C9 trim at {where['name']}", *simulate.includes(where), *extra, "",
+        *simulate.supplies_and_clock(WAIT_EDGES),
+        "* Measure C9 with no codes on the lower capacitors",
+        "VHIGH high 0 {vdd}", "VLOW low 0 0",
+        "VINP inp 0 0.5", "VINN inn 0 0.5", "",
+        f"XCORE vdd 0 vref inp inn smp rst hold pre clkc",
+        f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)} dout {core}",
+        "XLOGIC clk rst_n high high low low dout",
+        "+ " + " ".join(["low"] * 25),
+        "+ smp rst hold pre clkc",
+        f"+ {bus('dp', 10)}", f"+ {bus('dn', 10)}", f"+ {bus('calp', 19)}", f"+ {bus('caln', 19)}",
+        f"+ {bus('data', 9)} dvalid",
+        f"+ {bus('rawa', 4)} {bus('rawb', 4)} {bus('md', 5)} {bus('mc', 4)} mdone huscal_ctrl", "",
+        ".end", ""])
+
+
+def measurements():
+    """Control lines that read the engine's results, and VCM where each role releases its reset."""
+    read = edge(CYCLES) - PERIOD / 4
+    lines = [f"meas tran done find v(mdone) at={read:.6e}"]
     lines += [f"meas tran {name}_{bit} find v({name}{bit}) at={read:.6e}" for name in ("mc", "rawa", "rawb") for bit in range(5)]
-    lines += [*sums(), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    releases = (("a", PRESET_HOLD + 2), ("b", PRESET_HOLD + 10))
+    lines += [f"meas tran vcm_{role} find v({CORE}.vcm) at={edge(index):.6e}" for role, index in releases]
+    return lines
+
+
+def simulate_trim(where, offset_mv, name):
+    """One trim of C9 from power-up, and the code that this die's capacitances call for."""
+    session = simulate.Session(where, name, deck(where, offset_mv))
+    capacitors = simulate.array_capacitors(where, session, f"{CORE}.xarray")
+    session.command(["save v(mdone) v(xcore.vcm) " + " ".join(f"v(mc{bit}) v(rawa{bit}) v(rawb{bit})" for bit in range(5)),
+                     f"tran 0.5n {edge(CYCLES):.6e} uic"])
+    output = session.command(measurements())
+    session.close()
+    return output, capacitors
 
 
 def measured(where, output):
@@ -91,16 +85,14 @@ def measured(where, output):
     return measure.sign_magnitude(word["mc"]), measure.signed(word["rawa"], 5), measure.signed(word["rawb"], 5)
 
 
-def expected(output):
-    """The C9 code that the sample's capacitances call for, and C9's excess over the lower group in fF."""
-    names = [f"{name}_{side}" for side in ("p", "n") for name in ("main", "lower", "cal", "knode", "coupling")]
-    found = measure.values(output, names)
-    main = [found[f"main_{side}"] for side in ("p", "n")]
-    lower = [found[f"lower_{side}"] for side in ("p", "n")]
-    weight = [measure.cal_weight(found[f"cal_{side}"] / 15, found[f"coupling_{side}"], found[f"knode_{side}"]) for side in ("p", "n")]
-    code = measure.trim_code(main, lower, sum(weight) / 2)
-    excess = ((main[0] - lower[0]) + (main[1] - lower[1])) / 2
-    return code, excess * 1e15
+def expected(capacitors):
+    """C9's code in cal LSB that the sample's capacitances call for, with the lower codes at zero, and C9's
+    excess over its lower group in LSB."""
+    main, cal_p, cal_n = measure.lsb_weights(measure.array_weights(capacitors))
+    wanted = sum(main[:10]) - main[10]
+    bits = cal_p[4] if wanted >= 0 else cal_n[4]
+    step = sum(bits) / 15
+    return wanted / step, main[10] - sum(main[:10])
 
 
 def main():
@@ -110,16 +102,18 @@ def main():
     arguments = parser.parse_args()
     where = simulate.corner()
 
-    output = simulate.run(where, "msb_trim", deck(where, 0.0), minutes=20)
+    output, capacitors = simulate_trim(where, 0.0, "msb_trim")
     code, raw_a, raw_b = measured(where, output)
-    target, excess = expected(output)
+    target, excess = expected(capacitors)
+    vcm = measure.values(output, ["vcm_a", "vcm_b"])
+    print(f"note: VCM {vcm['vcm_a']:.4f} V at the reset release of role A, {vcm['vcm_b']:.4f} V at role B")
     print(f"note: raw results A {raw_a} B {raw_b}, code {code}, computed {target:+.2f}")
     print(f"code_gap = {abs(code - target):.3f}")
-    print(f"c9_excess_ff = {excess:.4f}")
+    print(f"c9_excess_lsb = {excess:.4f}")
     print(f"c9_code = {code}")
 
     if arguments.offset_mv:
-        shifted = simulate.run(where, "msb_trim_offset", deck(where, arguments.offset_mv), minutes=20)
+        shifted, _ = simulate_trim(where, arguments.offset_mv, "msb_trim_offset")
         moved, raw_a, raw_b = measured(where, shifted)
         print(f"note: with {arguments.offset_mv} mV offset raw A {raw_a} B {raw_b}, code {moved}")
         print(f"offset_code_move = {abs(moved - code)}")

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import measure
+import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "huscal_cosim.so"
@@ -56,20 +57,28 @@ def includes(where):
 
 PERIOD = 62.5e-9
 CLOCK_START = PERIOD / 2
-RESET_EDGES = 2
-FIRST_EDGE = CLOCK_START + RESET_EDGES * PERIOD
+RAMP = 100e-9
+RESET_EDGES = 3
 
 
-def supplies_and_clock():
-    """VDD and VREF through their source resistance, CLK, and RST_N released before edge 0 of the first frame."""
-    release = FIRST_EDGE - PERIOD / 2
-    return ["* Supplies through their source resistance",
-            "VDDS vdds 0 {vdd}", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
-            "VREFS vrefs 0 {vref}", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
+def first_edge(reset_edges=RESET_EDGES):
+    """Rising edge of CLK that starts the first frame after RST_N is released."""
+    return CLOCK_START + reset_edges * PERIOD
+
+
+def supplies_and_clock(reset_edges=RESET_EDGES):
+    """Power-up: VDD and VREF ramp from 0 V through their source resistance, CLK runs, RST_N rises before edge 0.
+
+    Every bench that runs the whole core starts from zero with uic, so it also shows the start-up of VCM and
+    the bootstraps. RST_N stays low over several rising edges, since the cosimulated registers take their reset
+    on an edge, not on the level."""
+    release = first_edge(reset_edges) - PERIOD / 2
+    return ["* Supplies ramping up through their source resistance",
+            f"VDDS vdds 0 PWL(0 0 {RAMP:.6e} {{vdd}})", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
+            f"VREFS vrefs 0 PWL(0 0 {RAMP:.6e} {{vref}})", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
             "* Clock and reset with 100 ps edges",
             f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
             "RCLK clks clk 50",
-            "* RST_N stays low over two rising edges, since the cosimulated registers reset only on an event",
             f"VRSTN rstns 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", ""]
 
 
@@ -82,40 +91,105 @@ def bench_main(name, main):
         sys.exit(1)
 
 
-def initial_conditions(core):
-    """Start-up state for a transient with uic, given the instance path of huscal_core.
-
-    The operating point of the whole converter with its cosimulated logic can fail to settle, since each
-    analog solve that moves a bridged input starts another, so the benches start from these values instead.
-    VCM is the divider's 0.6 VDD, the floating top plates sit at VCM, and the SR latch holds DOUT low.
-    Every other node settles during the two reset cycles.
-    """
-    nodes = {"vdd": "{vdd}", "vref": "{vref}", f"{core}.vcm": "{0.6*vdd}",
-             **{f"{core}.{node}": "{0.6*vdd}" for node in ("xp", "xn", "kp", "kn")},
-             f"{core}.xcomp.q": "0", f"{core}.xcomp.q_n": "{vdd}"}
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
-
-
 def bus(prefix, high, low=0):
     return " ".join(f"{prefix}{index}" for index in range(high, low - 1, -1))
 
 
-def run(where, name, text, minutes):
+def check(output, log, deck):
+    """Fail on any ngspice error in the output."""
+    found = ERROR.search(output)
+    if found:
+        raise BenchError(f"ngspice failed on {deck}: {found[0].strip()}; see {log}")
+
+
+def run(where, name, text):
     """Run one deck in the bench's folder and return its output; any ngspice error is fatal."""
     deck = where["dir"] / f"{name}.sp"
     deck.write_text(text)
     log = where["dir"] / f"{name}.log"
     progress(f"ngspice {deck.name} at {where['name']}")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where["dir"], capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran over {minutes} minutes on {deck.name}") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where["dir"], capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
-    found = ERROR.search(output)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name}: exit code {done.returncode}; see {log}")
+    check(output, log, deck.name)
     progress(f"ngspice {deck.name} done")
     return output
+
+
+class Session:
+    """One ngspice process in pipe mode, so that one circuit, and with it one mismatch sample, serves every step.
+
+    A bench reads the sample's capacitances, works out what to apply, alters its sources and then simulates, all
+    on the die that ngspice drew when it read the deck."""
+
+    def __init__(self, where, name, text):
+        self.deck = where["dir"] / f"{name}.sp"
+        self.deck.write_text(text)
+        self.log_path = where["dir"] / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.count = 0
+        progress(f"ngspice {self.deck.name} at {where['name']}, in pipe mode")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=where["dir"], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command([])
+
+    def command(self, lines):
+        """Send control lines and return what ngspice printed for them; any error is fatal."""
+        self.count += 1
+        marker = f"huscal_step_{self.count}_done"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                self.log.close()
+                raise BenchError(f"ngspice stopped during step {self.count} of {self.deck.name}; see {self.log_path}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        check(text, self.log_path, self.deck.name)
+        return text
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        if code != 0:
+            raise BenchError(f"ngspice exited with {code} on {self.deck.name}; see {self.log_path}")
+        check(rest, self.log_path, self.deck.name)
+        progress(f"ngspice {self.deck.name} done")
+
+
+CAPACITANCE = re.compile(r"^@(\S+)\[capacitance\]\s*=\s*([-+]?\d\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def array_capacitors(where, session, path):
+    """huscal_array's capacitors as this sample drew them, as (net, net, farads) in the array's own net names.
+
+    The units' values come from the running circuit, with their mismatch; the wiring capacitors of an
+    extracted array keep the values of the netlist."""
+    capacitors = netlist.capacitors(where["netlist"].read_text(), "huscal_array", path)
+    units = [name for name, _, _, kind, _ in capacitors if kind == netlist.KIT_CAPACITOR]
+
+    # Set the circuit up with a transient too short for any clock edge, since a model capacitor has no value before
+    session.command(["tran 1p 2p uic"])
+    found = {}
+    for start in range(0, len(units), 200):
+        output = session.command([f"print @{name}[capacitance]" for name in units[start:start + 200]])
+        found.update((name.lower(), float(value)) for name, value in CAPACITANCE.findall(output))
+    missing = [name for name in units if name.lower() not in found]
+    if missing:
+        raise BenchError(f"ngspice gave no capacitance for {len(missing)} units, the first {missing[0]}")
+    progress(f"read {len(units)} unit capacitances and {len(capacitors) - len(units)} wiring capacitors")
+    return [(first, second, found[name.lower()] if kind == netlist.KIT_CAPACITOR else farads)
+            for name, first, second, kind, farads in capacitors]

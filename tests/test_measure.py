@@ -108,25 +108,6 @@ def test_power_rejects_absorbing_source():
         measure.power_uw([])
 
 
-# Trim code
-
-def test_trim_code_sign_and_scale():
-    weight = measure.cal_weight(2.0, 78.0, 78.0)
-    assert weight == pytest.approx(1.0)
-    heavy = measure.trim_code((1102.0, 1100.0), (1100.0, 1100.0), weight)
-    light = measure.trim_code((1100.0, 1098.0), (1100.0, 1100.0), weight)
-    assert heavy == pytest.approx(-2.0)
-    assert light == pytest.approx(2.0)
-    assert measure.trim_code((1102.0, 1102.0), (1100.0, 1100.0), 0.5) == pytest.approx(-8.0)
-
-
-def test_trim_code_rejects_bad_weight():
-    with pytest.raises(measure.MeasureError):
-        measure.trim_code((1.0, 1.0), (1.0, 1.0), 0.0)
-    with pytest.raises(measure.MeasureError):
-        measure.cal_weight(1.0, 0.0, 1.0)
-
-
 # ngspice output
 
 def test_values_reads_last_and_rejects_missing():
@@ -136,19 +117,3 @@ def test_values_reads_last_and_rejects_missing():
         measure.values(text, ["power"])
     with pytest.raises(measure.MeasureError):
         measure.values("code = failed\n", ["code"])
-
-
-# Capacitor names
-
-def test_unit_names_of_groups():
-    assert list(measure.unit_names("c.x.xm1", 1)) == ["c.x.xm1.xc.c1"]
-    names = list(measure.unit_names("c.x.xm3", 4))
-    assert names == ["c.x.xm3.x1.x1.xc.c1", "c.x.xm3.x1.x2.xc.c1", "c.x.xm3.x2.x1.xc.c1", "c.x.xm3.x2.x2.xc.c1"]
-    assert len(set(measure.unit_names("c.x.xm10", 512))) == 512
-
-
-def test_unit_names_reject_odd_group():
-    with pytest.raises(measure.MeasureError):
-        list(measure.unit_names("c.x", 3))
-    with pytest.raises(measure.MeasureError):
-        list(measure.unit_names("c.x", 0))

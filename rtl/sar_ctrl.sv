@@ -26,7 +26,10 @@ module sar_ctrl (
 );
 
   // Frame state
+  localparam int SETTLE_CYCLES = 32;
+
   logic       measuring;
+  logic [4:0] settle;
   logic [3:0] step;
   logic [2:0] select;
   logic       compare;
@@ -35,6 +38,7 @@ module sar_ctrl (
 
   // Next-cycle values
   logic       measuring_next;
+  logic [4:0] settle_next;
   logic [3:0] step_next;
   logic [2:0] select_next;
   logic       compare_next;
@@ -81,6 +85,7 @@ module sar_ctrl (
   // Sequence the conversion frame and the measurement
   always_comb begin
     measuring_next        = measuring;
+    settle_next           = settle;
     step_next             = step + 4'd1;
     select_next           = select;
     compare_next          = 1'b0;
@@ -103,6 +108,7 @@ module sar_ctrl (
       // Enter role A preset
       measuring_next        = 1'b1;
       step_next             = 4'd0;
+      settle_next           = 5'(SETTLE_CYCLES - 1);
       select_next           = meas_sel;
       search_negative_next  = 1'b0;
       search_magnitude_next = 4'd0;
@@ -115,7 +121,15 @@ module sar_ctrl (
       // Leave for a conversion frame at cycle 15
       measuring_next = 1'b0;
       step_next      = 4'd15;
+      settle_next    = 5'd0;
       meas_done_next = 1'b0;
+    end else if (measuring && settle != 5'd0) begin
+      // Hold role A's preset while VCM recovers
+      // Entering the preset moves every plate with RST on and kicks VCM, which recovers with a time constant of
+      // about 0.2 us. Role B's preset moves no plate, so without this hold the two roles would decide at
+      // different common modes and half the change of the comparator's offset would stay in the code.
+      step_next   = 4'd0;
+      settle_next = settle - 5'd1;
     end
 
     // Decode the measured capacitor and its lower group
@@ -217,16 +231,21 @@ module sar_ctrl (
   end
 
   // Register every output
+  // Hold RST low in reset
+  // The X and K reset switches take their bootstrapped gate from a capacitor that charges only while RST is low. Held
+  // high from power-up it never charges and the switches stay open, so RST first rises at edge 0 of the first frame
+  // or at the first role of a measurement. The plates are precharged to VREF meanwhile.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       measuring        <= 1'b0;
+      settle           <= 5'd0;
       step             <= 4'd15;
       select           <= 3'd0;
       compare          <= 1'b0;
       search_negative  <= 1'b0;
       search_magnitude <= 4'd0;
       smp              <= 1'b0;
-      rst              <= 1'b1;
+      rst              <= 1'b0;
       hold             <= 1'b0;
       pre              <= 1'b1;
       dp               <= 11'd0;
@@ -242,6 +261,7 @@ module sar_ctrl (
       meas_done        <= 1'b0;
     end else begin
       measuring        <= measuring_next;
+      settle           <= settle_next;
       step             <= step_next;
       select           <= select_next;
       compare          <= compare_next;

@@ -77,7 +77,7 @@ bcode_word code_word 0 v = (1*v(MC0) + 2*v(MC1) + 4*v(MC2) + 8*v(MC3) + 16*v(MC4
 bcontrol_word control_word 0 v = (v(SMP) + 2*v(RST) + 4*v(HOLD) + 8*v(PRE) + 16*v(CLKC)) / {vdd}
 
 .control
-tran 100p 5400n
+tran 100p 7400n
 meas tran data_700 find v(data_word) at=1110n
 meas tran dvalid_cycle15 find v(DVALID) at=1110n
 meas tran dp_700 find v(dp_word) at=1046n
@@ -94,11 +94,11 @@ meas tran calp_345 find v(calp_word) at=2046n
 meas tran caln_345 find v(caln_word) at=2046n
 meas tran data_high find v(data_word) at=3110n
 meas tran data_low find v(data_word) at=4110n
-meas tran raw_a find v(raw_a_word) at=5300n
-meas tran raw_b find v(raw_b_word) at=5300n
-meas tran meas_diff find v(diff_word) at=5300n
-meas tran meas_code find v(code_word) at=5300n
-meas tran meas_done find v(MDONE) at=5300n
+meas tran raw_a find v(raw_a_word) at=7237.5n
+meas tran raw_b find v(raw_b_word) at=7237.5n
+meas tran meas_diff find v(diff_word) at=7237.5n
+meas tran meas_code find v(code_word) at=7237.5n
+meas tran meas_done find v(MDONE) at=7237.5n
 meas tran clock_to_dvalid trig v(CLK) val=0.6 rise=18 targ v(DVALID) val=0.6 rise=1
 let clock_to_dvalid_ns = clock_to_dvalid * 1e9
 print clock_to_dvalid_ns

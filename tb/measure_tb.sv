@@ -109,13 +109,13 @@ module measure_tb;
     decisions = 0;
     @(negedge clk);
     cycles = 1;
-    while (!meas_done && cycles < 40) begin
+    while (!meas_done && cycles < 80) begin
       @(negedge clk);
       cycles++;
     end
     control_check = 1'b0;
     check(meas_done, $sformatf("no meas_done for C%0d", 5 + select));
-    check(cycles == 17, $sformatf("meas_done after %0d cycles", cycles));
+    check(cycles == 48, $sformatf("meas_done after %0d cycles", cycles));
     check(decisions == 10, $sformatf("%0d comparator decisions", decisions));
     check(control_failures == 0, $sformatf("%0d control mismatches", control_failures));
     a = signed_raw(raw_a);

@@ -1,16 +1,21 @@
 # huscal
 
 PYTHON ?= /usr/bin/python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim test test-python test-logic converter msb-trim signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings signoff clean
 
-all: cosim
+all: cosim layout
 
 # Logic for cosimulation
 cosim:
 	bash rtl/build_cosim.sh
+
+# Drawn core
+layout:
+	$(KLAYOUT_PYTHON) layout/huscal_array.py build/gds/huscal_array.gds
 
 # Project tests
 test: test-python test-logic
@@ -22,14 +27,18 @@ test-logic:
 	bash tb/run_tests.sh
 
 # Single benches while designing
-converter: cosim
+converter: cosim layout
 	$(SIGNOFF) sim signoff/huscal.toml converter --corner $(CORNER)
 
-msb-trim: cosim
+msb-trim: cosim layout
 	$(SIGNOFF) sim signoff/huscal.toml msb_trim --corner $(CORNER)
 
+# Shortest benches at the crossings, outside CI
+crossings: cosim layout
+	bash benches/crossings.sh
+
 # Whole sign-off
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run signoff/huscal.toml
 
 clean:

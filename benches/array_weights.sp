@@ -252,9 +252,11 @@ echo weight_c0 = $&value
 let value = weight[0]
 echo weight_cd = $&value
 
-* Bottom group share against 32/1024
+* Bottom group share against 32/1024, relative
+* The trim scales C5 to C9 to the bottom group, so the span becomes 32 times the bottom group, while the input is
+* sampled on all 1024 units. A relative share error e is then a gain error of 1024 e LSB.
 let bottom = weight[5] + weight[4] + weight[3] + weight[2] + weight[1] + weight[0]
-let share_error = abs(bottom / 1024 - 32 / 1024) * 100
+let share_error = abs(bottom / 32 - 1) * 100
 echo bottom_group_units = $&bottom
 echo share_error_pct = $&share_error
 

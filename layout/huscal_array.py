@@ -23,17 +23,18 @@ PLATE_LOW, PLATE_HIGH = MIM_LOW - 600, MIM_HIGH + 600
 # cells on either side of a sheet boundary (dummies too) sit 4.24 um apart.
 SHEET_GAP = 1640
 
-# K plates face the main plates across an empty row and a sheet gap, to keep K off the main nets
+# K plates sit beyond the guard row and a sheet gap, to keep K off the main nets
 MAIN_TO_CA = 2 * PITCH + SHEET_GAP
 
 # Track slots under a unit, in M3
-# Only the four inner slots can take a landing pad clear of the M4 shield.
-SLOTS = [-615, -205, 205, 615]
+# The slots spread as far as a landing pad may go, 0.215 um inside the M4 shield, because the
+# coupling between neighbouring tracks is most of each bottom plate's wiring.
+SLOTS = [-760, -255, 255, 760]
 TRACK_WIDTH = 200
 BUS_WIDTH, BUS_PITCH = 400, 800
 
 # Shield overlap under each plate edge, against the fringe through the 0.255 um gap
-SHIELD_MARGIN = 200
+SHIELD_MARGIN = 100
 
 # One side: main array, CA block and cal strip
 ROWS = COLUMNS = 32
@@ -165,7 +166,10 @@ def leaf_cells(drawing):
     topvias = [(TOPVIA1, box(x - 210, y - 210, x + 210, y + 210)) for x in (-420, 420) for y in (-420, 420)]
     tie = drawing.cell("huscal_tie", [(METAL5, plate)] + topvias)
     vss_tie = drawing.cell("huscal_tie_vss", solid, [tie])
-    return {"unit": unit, "pads": pads, "dummy": dummy, "tie": tie, "vss_tie": vss_tie}
+
+    # Guard: bare plate on VSS, since a MIM there would load X by 2.4 fF a place
+    guard = drawing.cell("huscal_guard", [(METAL5, plate)] + solid)
+    return {"unit": unit, "pads": pads, "dummy": dummy, "tie": tie, "vss_tie": vss_tie, "guard": guard}
 
 
 def draw_side(drawing, name, cells, place, cal_place):
@@ -180,8 +184,10 @@ def draw_side(drawing, name, cells, place, cal_place):
     ys = [r * PITCH for r in range(ROWS)]
     ca_ys = [ys[-1] + MAIN_TO_CA + r * PITCH for r in range(CA_ROWS)]
     cal_ys = [ca_ys[-1] + PITCH + SHEET_GAP + r * PITCH for r in range(CAL_ROWS)]
-    ring_x = [xs[0] - PITCH - SHEET_GAP, xs[-1] + PITCH + SHEET_GAP]
-    ring_y = [ys[0] - PITCH - SHEET_GAP, cal_ys[-1] + PITCH + SHEET_GAP]
+    guard_x = [xs[0] - PITCH, xs[-1] + PITCH]
+    guard_y = [ys[0] - PITCH, ys[-1] + PITCH]
+    ring_x = [guard_x[0] - PITCH - SHEET_GAP, guard_x[1] + PITCH + SHEET_GAP]
+    ring_y = [guard_y[0] - PITCH - SHEET_GAP, cal_ys[-1] + PITCH + SHEET_GAP]
 
     # Main array: B nets on four slots a column, tracks down to the buses below
     pads = {}
@@ -212,13 +218,24 @@ def draw_side(drawing, name, cells, place, cal_place):
             put(cells["pads"][slot_of[net]], xs[column], y)
             pads.setdefault((column, slot_of[net], net), []).append(y)
 
+    # Guard plates around the main array at its own pitch, under the X sheet
+    # Every main plate then has a plate 0.255 um away on each side with X above the gap. An edge unit
+    # without one saw 6 aF less of X, and the top row saw 60 aF more through the sheet over the CA gap.
+    guard_columns = [guard_x[0]] + xs + [guard_x[1]]
+    for x in guard_columns:
+        for y in guard_y:
+            put(cells["guard"], x, y)
+    for x in guard_x:
+        for y in ys:
+            put(cells["guard"], x, y)
+
     # Edge dummies, with plain ties at the corners
-    ring_columns = [ring_x[0]] + xs + [ring_x[1]]
+    ring_columns = [ring_x[0]] + guard_columns + [ring_x[1]]
     for x in ring_columns:
         for y in ring_y:
             put(cells["vss_tie"] if x in ring_x else cells["dummy"], x, y)
     for x in ring_x:
-        for y in ys + ca_ys + cal_ys:
+        for y in guard_y + ys + ca_ys + cal_ys:
             put(cells["dummy"], x, y)
     outline = box(ring_x[0] - HALF_CELL, ring_y[0] - HALF_CELL, ring_x[1] + HALF_CELL, ring_y[1] + HALF_CELL)
     for x in ring_x:
@@ -228,21 +245,21 @@ def draw_side(drawing, name, cells, place, cal_place):
 
     # M4 shield on VSS under every gap that a main track crosses, so no track sees a top plate
     shield = db.Region()
-    low, high = ring_y[0] - HALF_CELL, ys[-1] + HALF_CELL
+    low, high = ring_y[0] - HALF_CELL, guard_y[1] + HALF_CELL
     for left, right in zip(ring_columns, ring_columns[1:]):
         shield.insert(box(left + PLATE_HIGH - SHIELD_MARGIN, low, right + PLATE_LOW + SHIELD_MARGIN, high))
-    rows = [ring_y[0]] + ys
+    rows = [ring_y[0]] + guard_y[:1] + ys + guard_y[1:]
     for lower, upper in zip(rows, rows[1:]):
         shield.insert(box(ring_x[0], lower + PLATE_HIGH - SHIELD_MARGIN, ring_x[1], upper + PLATE_LOW + SHIELD_MARGIN))
     side.shapes(drawing.layer(METAL4)).insert(shield.merged().decompose_trapezoids_to_region())
 
     # Top plates: one X sheet over the main array and CA, one K sheet, the VSS ring
     upper_low, upper_high = xs[UPPER_COLUMNS[0]] - HALF_CELL, xs[UPPER_COLUMNS[-1]] + HALF_CELL
-    x_sheet = db.Region(box(xs[0] - HALF_CELL, ys[0] - HALF_CELL, xs[-1] + HALF_CELL, ys[-1] + HALF_CELL))
-    x_sheet.insert(box(upper_low, ys[-1], upper_high, ca_ys[-1] + HALF_CELL))
+    x_sheet = db.Region(box(guard_x[0] - HALF_CELL, guard_y[0] - HALF_CELL, guard_x[1] + HALF_CELL, guard_y[1] + HALF_CELL))
+    x_sheet.insert(box(upper_low, guard_y[1], upper_high, ca_ys[-1] + HALF_CELL))
     k_sheet = box(upper_low, cal_ys[0] - HALF_CELL, upper_high, cal_ys[-1] + HALF_CELL)
-    hole = box(xs[0] - HALF_CELL - SHEET_GAP, ys[0] - HALF_CELL - SHEET_GAP,
-               xs[-1] + HALF_CELL + SHEET_GAP, cal_ys[-1] + HALF_CELL + SHEET_GAP)
+    hole = box(guard_x[0] - HALF_CELL - SHEET_GAP, guard_y[0] - HALF_CELL - SHEET_GAP,
+               guard_x[1] + HALF_CELL + SHEET_GAP, cal_ys[-1] + HALF_CELL + SHEET_GAP)
     top = side.shapes(drawing.layer(TOPMETAL1))
     top.insert(x_sheet.merged())
     top.insert(k_sheet)

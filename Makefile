@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings mismatch-corners converter-offset signoff clean
 
 all: cosim layout
 
@@ -36,6 +36,14 @@ msb-trim: cosim layout
 # Shortest benches at the crossings, outside CI
 crossings: cosim layout
 	bash benches/crossings.sh
+
+# The converter's two mismatch samples at the extreme corners, outside CI
+mismatch-corners: cosim layout
+	$(SIGNOFF) sim signoff/huscal.toml converter --corner ss_cold,ff_hot --samples 2 -j 2 --out build/mismatch-corners
+
+# The converter with 2 mV forced on the comparator, outside CI
+converter-offset: cosim layout
+	$(SIGNOFF) sim benches/offset.toml converter_offset --corner $(CORNER) --samples 0 -j 1 --out build/converter-offset
 
 # Whole sign-off
 signoff: cosim layout

@@ -1,7 +1,9 @@
 huscal comparator input noise, an estimate from .noise
 
 .param vdd=1.2
-.param vcm={0.6*vdd-0.05}
+* Lowest common mode of X at a decision in the converter: its x_cm_min_v was 0.576 of VDD
+* at tt, ss_cold and ff_hot alike (0.691, 0.622 and 0.768 V)
+.param vcm={0.575*vdd}
 .param tr=100p
 .param tclk=5n
 

@@ -1,7 +1,9 @@
 huscal comparator resolving 1 mV after a decision of the opposite sign
 
 .param vdd=1.2
-.param vcm={0.6*vdd-0.05}
+* Lowest common mode of X at a decision in the converter: its x_cm_min_v was 0.576 of VDD
+* at tt, ss_cold and ff_hot alike (0.691, 0.622 and 0.768 V)
+.param vcm={0.575*vdd}
 .param vstep=1m
 .param tr=100p
 .param trise1=31.25n

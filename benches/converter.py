@@ -1,5 +1,7 @@
 """huscal converter bench"""
 
+import argparse
+
 import measure
 import simulate
 from simulate import PERIOD, bus
@@ -50,10 +52,11 @@ def input_sources(steps):
     return {side: " ".join(f"{time:.6e} {volts:.6f}" for time, volts in pairs) for side, pairs in points.items()}
 
 
-def deck(where, steps):
+def deck(where, steps, offset_mv):
     sources = input_sources(steps)
+    extra, _, macro = simulate.offset_variant(offset_mv)
     return "\n".join([
-        f"* huscal converter at {where['name']}", *simulate.includes(where), "",
+        f"* huscal converter at {where['name']}", *simulate.includes(where), *extra, "",
         *simulate.supplies_and_clock(),
         "* Input pattern through 1 kohm a side",
         f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
@@ -63,7 +66,7 @@ def deck(where, steps):
         "VMODE tmode 0 0", "",
         "XDUT vdd 0 vref inp inn clk rst_n tmode",
         f"+ {bus('trim', TRIM_PINS - 1)}",
-        f"+ {bus('data', 9)} dvalid huscal", "",
+        f"+ {bus('data', 9)} dvalid {macro}", "",
         ".end", ""])
 
 
@@ -122,6 +125,10 @@ def start_up(codes):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--offset-mv", type=float, default=0.0,
+                        help="shift the threshold of one comparator input device by this much")
+    arguments = parser.parse_args()
     where = simulate.corner()
     levels, targets = measure.pattern(LEVELS, where["vref"])
     steps = frame_levels(levels)
@@ -129,7 +136,9 @@ def main():
     ideal = [measure.ideal_code(level, where["vref"]) for level in levels]
     stop = edge(FRAME * frames - 1) + 40e-9
 
-    session = simulate.Session(where, "converter", deck(where, steps))
+    session = simulate.Session(where, "converter", deck(where, steps, arguments.offset_mv))
+    if arguments.offset_mv:
+        print(f"note: comparator input device XMIP shifted by {arguments.offset_mv:g} mV")
     walk, main_lsb, cal_p, cal_n = trim(where, session)
     saved = sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})
     session.command([f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",

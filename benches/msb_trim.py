@@ -1,7 +1,6 @@
 """huscal MSB trim bench"""
 
 import argparse
-import re
 
 import measure
 import simulate
@@ -13,31 +12,12 @@ CYCLES = 28 + PRESET_HOLD
 CORE = "xcore"
 
 
-def core_lines(offset_mv):
-    """huscal_core as built, or a copy whose comparator has the threshold of one input device shifted."""
-    if not offset_mv:
-        return [], "huscal_core"
-    comparator = (simulate.ROOT / "cells" / "huscal_comp.spice").read_text()
-    core = (simulate.ROOT / "cells" / "huscal.spice").read_text()
-    comparator_body = re.search(r"(?ms)^\.subckt huscal_comp\b.*?^\.ends\b[^\n]*", comparator)
-    core_body = re.search(r"(?ms)^\.subckt huscal_core\b.*?^\.ends huscal_core\b", core)
-    device = re.compile(r"(?m)^XMIP (\S+) INP ")
-    if not comparator_body or not device.search(comparator_body[0]) or not core_body or " huscal_comp\n" not in core_body[0]:
-        raise simulate.BenchError("the comparator's input device or its instance was not found, so no offset can be forced")
-
-    # Shift the threshold of XMIP by a source in series with its gate
-    shifted = device.sub(f"VSHIFT INP INP_SHIFTED {offset_mv}m\nXMIP \\1 INP_SHIFTED ", comparator_body[0])
-    shifted = shifted.replace("huscal_comp", "huscal_comp_offset")
-    variant = core_body[0].replace(" huscal_comp\n", " huscal_comp_offset\n").replace("huscal_core", "huscal_core_offset")
-    return (shifted + "\n" + variant).split("\n"), "huscal_core_offset"
-
-
 def edge(index):
     return simulate.first_edge(WAIT_EDGES) + index * PERIOD
 
 
 def deck(where, offset_mv):
-    extra, core = core_lines(offset_mv)
+    extra, core, _ = simulate.offset_variant(offset_mv)
     return "\n".join([
         f"* huscal C9 trim at {where['name']}", *simulate.includes(where), *extra, "",
         *simulate.supplies_and_clock(WAIT_EDGES),

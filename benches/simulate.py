@@ -55,6 +55,30 @@ def includes(where):
             f'.include "{ROOT / "cells" / "huscal.spice"}"', f'.include "{local}"']
 
 
+def offset_variant(offset_mv):
+    """huscal_core and huscal as built, or copies whose comparator has the threshold of one input device shifted.
+
+    Returns the extra subcircuit lines and the names of the core and of the macro to instantiate."""
+    if not offset_mv:
+        return [], "huscal_core", "huscal"
+    comparator = (ROOT / "cells" / "huscal_comp.spice").read_text()
+    macro = (ROOT / "cells" / "huscal.spice").read_text()
+    comparator_body = re.search(r"(?ms)^\.subckt huscal_comp\b.*?^\.ends\b[^\n]*", comparator)
+    core_body = re.search(r"(?ms)^\.subckt huscal_core\b.*?^\.ends huscal_core\b", macro)
+    top_body = re.search(r"(?ms)^\.subckt huscal\b.*?^\.ends huscal\b", macro)
+    device = re.compile(r"(?m)^XMIP (\S+) INP ")
+    if (not comparator_body or not device.search(comparator_body[0]) or not core_body
+            or " huscal_comp\n" not in core_body[0] or not top_body or " huscal_core\n" not in top_body[0]):
+        raise BenchError("the comparator's input device or its instances were not found, so no offset can be forced")
+
+    # Shift the threshold of XMIP by a source in series with its gate
+    shifted = device.sub(f"VSHIFT INP INP_SHIFTED {offset_mv}m\nXMIP \\1 INP_SHIFTED ", comparator_body[0])
+    shifted = shifted.replace("huscal_comp", "huscal_comp_offset")
+    core = core_body[0].replace(" huscal_comp\n", " huscal_comp_offset\n").replace("huscal_core", "huscal_core_offset")
+    top = re.sub(r"\bhuscal\b", "huscal_offset", top_body[0]).replace(" huscal_core\n", " huscal_core_offset\n")
+    return (shifted + "\n" + core + "\n" + top).split("\n"), "huscal_core_offset", "huscal_offset"
+
+
 PERIOD = 62.5e-9
 CLOCK_START = PERIOD / 2
 RAMP = 100e-9

@@ -1,4 +1,6 @@
 * huscal macro
+* Wires the analog core (huscal_core) and the cosimulated logic into the macro huscal with its pins.
+* 10 bits at 1 MS/s: 16 cycles of a 16 MHz clock a conversion.
 
 * Analog core
 * The comparator sees XN on its positive input, so DOUT = 1 means the input lies above the trial.

@@ -1,4 +1,6 @@
 * huscal capacitor array
+* Both sides' binary arrays of 1024 units, the cal arrays on K and the coupling capacitor CA.
+* Drawn 193.76 um x 140.96 um; bottom group's share within 0.003% (array_weights, extracted).
 
 * Unit capacitor
 * 1.145 um square is the smallest that clears MIM.f (1.30 um2), about 2.15 fF with its fringe.

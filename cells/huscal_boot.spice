@@ -1,4 +1,6 @@
 * huscal bootstrapped sampling switches
+* Tracks the input on all eleven bottom plates of one side through bootstrapped NMOS switches.
+* Full-scale step settles to 0.0014 LSB at tt and 0.041 LSB at ff_hot (track_step, extracted array).
 
 .subckt huscal_boot VDD VSS SMP VIN B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 
@@ -19,8 +21,10 @@ XMEP SMPBD SMPD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=
 XMEN SMPBD SMPD VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, slow falling edge
 
 * Recharge the capacitor to VDD while off
-* The PMOS wells ride on CT, which rises above VDD while the switches are on.
-XMCH CT G VDD CT sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ refills CT within a few ns
+* The PMOS wells ride on CT, which rises above VDD while the switches are on. XMCH is long and
+* narrow because its gate sits at CT while on: with VIN near VSS, CT ends some 80 mV below VDD and
+* a minimum device passed about 50 nA into the input at ff, 125 C and 1.08 V.
+XMCH CT G VDD CT sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ refills CT with tau about 25 ns at ff, 750 ns to do it
 XMCL CB SMPBD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * Connect the capacitor across gate and input while on
@@ -29,7 +33,7 @@ XMIN CB G VIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4
 
 * Steer the gate of XMON
 * P starts from CB, not VSS, so XMON never sees VIN + VDD across its oxide.
-XMPU P SMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPU P SMP VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long: P follows VIN while on, and leaks from VDD
 XMPS P SMP CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMPF P G CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

@@ -1,4 +1,6 @@
 * huscal calibration capacitor drivers
+* Drives the 20 cal plates of one side between VSS and VREF from the trim code.
+* One cal unit moves the input 0.243 LSB at tt, 0.242 to 0.244 over corners (cal_step, extracted array).
 
 * One cal plate driver
 * The output stage runs from VREF, so the plate swings exactly between VSS and VREF.

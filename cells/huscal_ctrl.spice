@@ -1,4 +1,6 @@
 * huscal SAR logic, cosimulated
+* Loads sar_ctrl, built by make cosim, as a d_cosim model for the converter and trim benches.
+* One clock of 16 MHz; outputs switch 200 ps after each edge.
 
 .model huscal_logic d_cosim simulation="$ROOT/build/cosim/huscal_cosim.so" delay=200p
 

@@ -40,7 +40,8 @@ or says that it is still open.
      - serious on the drawn array
      - Bottom group drawn with the same wiring per unit, its extracted share held to 0.05%, gain printed by the
        converter bench.
-     - Open: the array is not drawn yet. ``converter`` prints ``gain_lsb`` on the schematic.
+     - ``signoff/array.toml``: ``share_error_pct`` on the extracted array, held to 0.05% relative at every corner.
+       ``converter`` prints ``gain_lsb`` beside the residue error on the extracted array.
    * - R5
      - Plain reset switches at mid-rail are in weak inversion at ss_cold and make the tracking time constant
        about 200 ns.
@@ -54,7 +55,8 @@ or says that it is still open.
        area term.
      - serious
      - Every main capacitor is built from unit capacitors (see C1), so no segment exists to drift.
-     - Open for the trim at each corner's own capacitances: the trim sequencer and model are not built yet.
+     - ``converter`` trims every run with codes computed from that run's own capacitances, so each corner
+       converts with its own codes. The codes from the sequencer wait for the sequencer and model.
    * - R7
      - A plate left at VSS by the last code lets the bootstrapped gate reach 2.2 V at ff_hot.
      - moderate
@@ -65,27 +67,112 @@ or says that it is still open.
      - A 1.14 um square unit breaks MIM.f.
      - serious
      - Unit of 1.145 um square.
-     - Open: the kit's DRC deck runs once the array is drawn.
+     - ``signoff/array.toml``: the kit's KLayout deck on the drawn array, zero errors.
    * - R9
      - A unit moved between C9 and C8 passes LVS and the trim hides it.
      - serious for the fault check
      - The planted layout slip moves a C0 or dummy unit onto C1's net, which LVS sees.
-     - Open: the array is not drawn yet.
+     - ``layout_unit_moved`` in ``signoff/array.toml``: a C0 unit moved onto C1's net, which LVS fails.
    * - C1
      - On a die at a capacitor corner, 16-unit segments in C9 take 3.2 LSB of its trim range and shift the gain
        by 0.6%.
      - serious
      - Every main capacitor is built from identical units.
-     - ``huscal_array``; the trim codes of each corner from that corner's capacitances wait for the sequencer
-       and model.
+     - ``huscal_array``; ``converter`` at each corner with that corner's own codes.
    * - C2
      - A one-step rounding error on C5 doubles at every later capacitor and moves the span by 4 LSB.
      - serious
      - The engine also gives the unrounded difference B - A, so the sequencer can carry each remainder into
        the next target.
-     - Open: the trim sequencer is not built yet.
+     - ``tests/test_trim.py`` (the carry on a known case); the converter's codes come from this walk. The trim
+       sequencer that carries measured remainders is not built yet.
    * - C3
      - Cal arrays could hold the previous code at the sampling instant, so a code depended on the one before.
      - moderate
      - Every cal output is low from edge 15 until the MSB trial at edge 4.
      - ``tb/drive_rule_tb.sv`` with large trim codes and alternating inputs.
+
+Review of the first cut
+=======================
+
+The first cut was run as it landed, with X, VCM and the comparator saved, and at the crossings sf, fs and ff at
+125 C and 1.08 V. A reading of the revised plan then added G2, G3 and G5. Each finding below has the run or test that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - ``.ic`` on VCM did not hold, because the kit's MIM puts a series resistor before its core. VCM started at
+       0 V and the pattern converted while it rose (0.48 V at the first sampling instant, 0.70 V at the eighth).
+     - moderate
+     - The converter and trim benches start from power-up (supplies ramping from 0 V, uic) and convert three
+       warm-up frames before the pattern. The VCM divider's resistance is a quarter of the first cut's, so VCM
+       settles within three frames.
+     - ``converter`` prints VCM at every sampling instant; row ``vcm_settled`` holds its drift over the pattern to
+       5 mV; row ``startup`` reports the time from power-up to the first settled code.
+   * - G2
+     - The trim's two roles decided at different common modes: role A's preset moves every plate with RST on and
+       kicks VCM, role B's moves none. On transistors VCM stood 44 mV apart at the two reset releases.
+     - serious
+     - RST stays low in reset, so the reset switches' bootstrap is charged before the first role, and the engine
+       holds role A's preset for 32 cycles while VCM recovers.
+     - ``msb_trim`` prints VCM at each role's reset release (2 mV apart at tt); ``tb/measure_tb.sv`` checks the
+       length of a measurement.
+   * - F2
+     - Each role's search truncated toward zero, so (B - A) / 2 lost up to one cal LSB. The first mismatch sample
+       of msb_trim computed +1.72 cal LSB and got raw A -1, raw B +1 and the code 1.
+     - serious for the trim
+     - Both roles give floor(residue), from -16 to 15. The negative side reports -(k + 1) for its N-side count k,
+       so B - A keeps a half step on meas_diff for the carry, and meas_code saturates at 15.
+     - ``tb/measure_tb.sv``: every measurement checks both raw results against the floors of the residues read from
+       the model; ``c9_fractional_errors`` (C9 +-1.3, +-0.6 and +0.25 units, offsets 0, +0.7 and -0.9 mV) holds
+       meas_diff / 2 within 0.5 cal LSB and the code within 1 cal LSB of half the residue difference;
+       ``c9_computed_plus_1_72`` and ``c9_whole_unit_exact`` pass. ``msb_trim`` on transistors.
+   * - F3
+     - At ff, 125 C and 1.08 V the input drew a DC current while tracking (idle plate drivers, the bootstrap's
+       recharge switch), and the residue error grew with the input's distance from mid-scale.
+     - serious at that crossing
+     - The bootstrap's recharge PMOS (XMCH) is long and narrow, 0.3/1 um in place of 1/0.13 um: its gate sits at
+       CT while the switch is on, and CT ends some 80 mV below VDD with the input near VSS. The gate driver's
+       pull-up (XMPU) is 0.3/0.5 um in place of 0.5/0.13 um, since P follows the input while on.
+     - Row ``input_leakage`` on bench ``input_leakage`` at ff_hot and 1.08 V, held to the plan's 0.25 LSB: 0.080 LSB
+       (0.109 LSB with the first cut's devices), schematic cells with the extracted array. ``make crossings`` runs the
+       converter at ff, 125 C and 1.08 V.
+   * - F4
+     - Inputs at code centres hide any error under 0.5 LSB, so a code error of 0 showed no margin.
+     - moderate
+     - The converter reads X after the last bit of every conversion and refers it to the input through the
+       attenuation of that conversion's MSB trial.
+     - ``converter.residue_error_lsb`` at every corner (row ``residue_error``, reported) and on the mismatch samples
+       (row ``residue_error_mismatch``); ``tests/test_trim.py``.
+   * - G5
+     - A residue error taken against a fixed half step reads a comparator offset that moves a code as a DAC error.
+     - moderate
+     - The residue is taken against what the produced code calls for, the input less that code's DAC level.
+     - ``tests/test_trim.py``: the same DAC error read with the code moved one step either way.
+   * - F5
+     - The comparator kicks both top plates at each clock, and the first cut nulled the resulting code error by
+       balancing the plate drivers at tt.
+     - checked, holds
+     - The crossings keep sf and fs.
+     - ``make crossings`` (converter at sf and fs, recorded in the design notes).
+   * - F6
+     - The benches and the logic scripts stopped after a number of seconds.
+     - minor
+     - Limits by count. Each Icarus bench stops itself after 5000 clock cycles and then fails, the cosimulation
+       map is bounded by its tran stop time, and the wall-clock limit is signoff's.
+     - Reading of ``benches/`` and ``tb/``: no wall-clock limit is left.
+   * - G3
+     - The offset budget mixed comparator-side and input-referred units.
+     - moderate
+     - The comparator's own offset sigma is held to 1.42 mV, which is 0.9 LSB at the input through an attenuation
+       of about 0.8.
+     - Row ``comp_offset_sigma`` on bench ``comp_offset``, which finds each sample's offset by bisection inside one
+       run: sigma 0.929 mV over 30 fixed-seed samples at tt, within 1.42 mV.

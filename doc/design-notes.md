@@ -16,9 +16,46 @@ empty folder, compiles one `.v` file that includes the SystemVerilog sources, an
 
 ## Role results that stop one step short
 
-Each role's search of the measurement engine truncates toward zero. When C9's error lies exactly on a whole unit, the
-code comes out one cal LSB short of the code computed from the capacitances. The measurement testbench keeps this as
-the listed miss `c9_whole_unit_exact`; the msb_code_on_chip row allows 1 cal LSB, so the row still holds.
+Each role's search of the measurement engine first truncated toward zero. The positive side gave the floor of the
+residue and the negative side its ceiling, so the fractions of the two roles were lost in opposite directions and
+(B - A) / 2 lost up to one cal LSB. The first mismatch sample of msb_trim computed a C9 code of +1.72 cal LSB and got
+raw A -1, raw B +1 and the code 1. In measure_tb a whole unit of C9 error came out one step short (code -1 against
+-2), which was kept as the listed miss `c9_whole_unit_exact`.
+
+The negative side searches the largest N-side count k that still leaves the residue below zero, so its floor is
+-(k + 1). It now reports the one's complement of k in place of -k. Both signs then give floor(residue), and a raw
+result runs from -16 to 15 in the same 5-bit two's complement. B - A keeps its half step on meas_diff for the trim
+sequencer, and meas_code saturates at 15 when the difference reaches 31. The floor reads a tie as high. The
+behavioural comparator of the Icarus benches read an exact tie low, and the model's sums give exact ties (a whole
+unit of C9 error meets one at the trial of two cal units), so it now reads a tie high, as the floor of the output
+code also needs. measure_tb reads each role's residue from the model at the sign decision and checks both raw
+results of every measurement against its floor. `c9_whole_unit_exact` now passes.
+
+Runs:
+
+- `make test-logic`: 21 passed, 0 failed (measure_tb 10 cases, every one pass, including `c9_whole_unit_exact`;
+  synthesis 593 cells, 0 latch types; the old logic gave 570 cells).
+- `make cosim`, then `bash tb/cosim_test.sh`: 22 checks, 0 failures, with raw_a 5, raw_b 28, meas_diff 55 and
+  meas_code 21.
+- The new measure_tb against the old search (a failure, as intended), from /work/main:
+  `cp rtl/sar_ctrl.sv /tmp/rtl_mut/trunc.sv`,
+  `sed -i "s/search_signed = {search_negative, search_result ^ {4{search_negative}}};/search_signed = search_negative ? -{1'b0, search_result} : {1'b0, search_result};/" /tmp/rtl_mut/trunc.sv`,
+  `iverilog -g2012 -Wno-timescale -I tb -o build/rtl/m.vvp tb/array_model.sv /tmp/rtl_mut/trunc.sv tb/measure_tb.sv`,
+  `vvp -n build/rtl/m.vvp`: 35 failures in 6 cases (c9_error_alone 4, c9_fractional_errors 19,
+  c9_computed_plus_1_72 2, offset_and_c9_error 2, c5_n_heavy_in_order 5, mixed_errors_in_order 3).
+
+## Bench limits counted in cycles
+
+The logic scripts stopped vvp, ngspice and yosys after 300 or 600 seconds, so a slow machine could fail a bench that
+was right and a fast one could hide a bench that looped. Every Icarus bench now stops itself after 5000 clock cycles
+by a watchdog in tb/harness.svh, about four times the longest bench (drive_rule_tb, about 1150 cycles). It prints the
+running case as failed and a `watchdog:` line, and run_tests.sh and reset_test.sh count that bench as failed. The
+cosimulation map is bounded by its own tran stop time of 7400 ns, and yosys runs without a limit. A copy of the tree
+with the bound set to 500 cycles (`bash /tmp/rtl_mut/tree/tb/run_tests.sh`) failed conversion_tb, drive_rule_tb and
+measure_tb by their watchdogs and passed reset_test: 4 passed, 3 failed.
+
+One trap on the way: Icarus 13 refuses a ternary that mixes a string literal with a string variable ("Data types bool
+and string of ternary do not match"), so the watchdog picks its case name with an if.
 
 ## A node named after a kit parameter
 
@@ -62,3 +99,246 @@ mismatch sample of msb_trim, which had run without the option. The converter and
 solve an operating point. They start the transient with `uic` from the reset state (supplies, VCM at 0.6 VDD, the top
 plates at VCM, the comparator's SR latch low), and the rest of the circuit settles during the two reset cycles. The
 20 ns start of that sample then took 3 seconds, against more than 300 with the operating point.
+
+## Benches that converted while VCM was still rising
+
+The first cut's converter and trim benches set VCM with `.ic` and started with uic. The kit's MIM puts 55 mohm in
+series with its core, so the core node, which `.ic` does not name, held 0 V, and VCM started from there. At tt the
+pattern converted while VCM rose from 0.48 V to 0.70 V, and XN went down to -0.12 V in the first frame. The divider's
+Thevenin resistance of 86 kohm and its 9.6 pF gave a time constant near 0.8 us.
+
+Every bench that runs the whole core now starts from power-up: VDD and VREF ramp from 0 V in 100 ns, every node
+starts at 0 V with uic, and RST_N rises after three clock edges. The converter converts its first level in three
+warm-up frames, prints VCM at every sampling instant, and the row `vcm_settled` holds VCM's drift over the pattern to
+5 mV. The divider's segments are four times as wide, so its Thevenin resistance is about 22 kohm and VCM settles with a
+time constant near 0.2 us. The string now draws about 13 uA at 1.2 V, which costs 12 uW of the 100 uW allowed. The
+time from power-up to the first settled code is reported as `startup_us`.
+
+## Reset switches that never closed after power-up
+
+The first power-up run of msb_trim read raw results that made no sense (sample 2: raw A -9, raw B -2, code 4, against
+a computed -1.4). Saved waveforms showed X at 0.47 V through role A's reset while VCM stood at 0.72 V: the X and K reset
+switches were open. Their bootstrapped gate takes its charge from a capacitor that charges only while RST is low, and
+sar_ctrl held RST high through reset, so from power-up that capacitor never charged. In conversion the same happened
+to the first frame after reset. RST is now low in reset (the plates are still precharged to VREF), and it first
+rises at edge 0 of the first frame or at the first role of a measurement, with the bootstrap charged.
+
+## Trim roles at two common modes
+
+With the reset switches working, msb_trim still read VCM 0.652 V at role A's reset release and 0.696 V at role B's.
+Entering role A's preset moves every plate with RST on, and the charge that the top plates draw through the reset
+switches pulls VCM down by about 0.1 V; role B's preset moves no plate. The comparator's offset differs between the
+two common modes, and half the difference stays in (B - A) / 2. The engine now holds role A's preset for 32 cycles
+(2 us, about ten time constants of VCM) after it enters a measurement. msb_trim then read 0.7193 V and 0.7173 V at the
+two releases at tt, and the code gaps of its two mismatch samples fell from 0.12 and 0.60 to 0.12 and 0.40 cal LSB
+(`signoff sim signoff/huscal.toml msb_trim --corner tt`, before and after, on the first drawn array).
+
+## Model capacitors with no value before a transient
+
+The converter reads the capacitance of every unit of its own die before it simulates, so that its trim codes come
+from the same mismatch draw. In the pipe session ngspice reported 0 F for every cap_cmim before any analysis, because
+a model capacitor gets its value when the circuit is set up. The bench now runs a 2 ps transient with uic first,
+which sets the circuit up and reaches no clock edge, and reads the values after it.
+
+## Substrate ties in the extracted array
+
+The extracted huscal_array carries two resistors that tie its substrate node to ground, and the netlist reader of the
+benches stopped on them as unknown elements. The reader now passes over a resistor from an inner net to ground, and
+still stops on any other resistor, since the array's weights would be wrong with one in the path.
+
+## Gain and offset from unequal unit weights
+
+The first drawn array converted at tt with a code error of 0.625 LSB, an offset of 0.375 LSB and a gain error of 1.43
+LSB, where the schematic had given none (`signoff sim signoff/huscal.toml converter -j 5 --out build/dev/conv_all`).
+The residue errors rose evenly from +0.10 LSB at the lowest level to +0.67 LSB at the highest. The array's weights
+showed the cause: C9 and C8 were heavy by 0.095% and 0.076% a unit and the bottom group light by 0.062% of its share.
+The trim makes C5 to C9 exact multiples of the bottom group, so the trimmed span was 0.06% short of the sampled
+charge, which is a gain error of about 0.6 LSB of span and an offset of half that at mid-scale. The share row of
+signoff/array.toml had passed, because its deck divided the share error by 32 (an absolute fraction of the array, not
+relative to the bottom group), so it now reads `abs(bottom / 32 - 1)`. The edge units of the main array, which hold
+only C9 to C6, coupled less to X than inner units (219.6 against 225.45 aF), and the top row under the sheet's
+extension toward CA more (285.3 aF). A ring of bare Metal5 guard plates on VSS now surrounds each main array under
+the X sheet, so every main plate couples 225.45 aF to X. The share error fell to 0.003%.
+
+## The drawn array
+
+`layout/huscal_array.py` draws huscal_array with klayout.db (`make layout` writes build/gds/huscal_array.gds). Every
+unit is a 1.145 um square MIM on its own Metal5 plate at a 2.6 um pitch, with one TopVia1 up to a TopMetal1 sheet.
+Each side has a main array of 32 by 32 units, a CA block of 3 by 26 units and a cal strip of 3 by 26 places. One
+TopMetal1 sheet covers the main array and the CA block (X), one covers the cal strip (K), and a VSS ring of edge
+dummies (both plates on VSS) surrounds each side. The main array's right half is its left half turned by 180 degrees
+about the centre, so every capacitor has its centroid at the centre; C0 and Cd sit diagonally next to it. The
+N side is the P side mirrored, and the two rings touch.
+
+Every main unit now has a Metal5 plate 0.255 um away on each of its four sides with the X sheet over the gap. A ring
+of guard plates at the array pitch surrounds each side's main array under the X sheet. A guard is a bare Metal5 plate
+tied to VSS through solid M4 and a Via4, with no MIM, because a MIM dummy would load X by 2.4 fF a place (132 places a
+side) and take the array's attenuation below 0.85. The VSS ring of edge dummies lies one sheet gap outside the guard
+ring, as before. The guard row above the main array also stands between the main plates and the CA block.
+
+The track slots under a unit are at -0.76, -0.255, 0.255 and 0.76 um, the widest spread that keeps a landing pad
+0.215 um from the M4 shield, and the shield now reaches 0.1 um under each plate edge. The core is 193.76 um by
+140.96 um (0.0273 mm2).
+
+## K coupled to the main bottom plates
+
+The first drawn array spread CA's 78 units among the main units for their centroid. CA's bottom plates are K, and
+each Metal5 plate couples to its neighbours by about 0.45 fF across the 0.255 um gap (Magic's sidewall value for
+Metal5). The extracted K coupled 262 fF to C9's net, 147 fF to C8's and 132 fF to C7's. The array_weights deck at tt
+gave a cal step of 0.105 LSB and a bottom group of 30.85 units (share error 0.112%), because every large capacitor
+also reached X through K and CA. CA is now a block of its own under the X sheet, 4.5 um from the main plates, and
+its K tracks never pass under a main unit. K now couples 0.54 fF to C9's net and 0.23 fF to C8's.
+
+## Cal bits heavy through the K routing
+
+The next array brought K out on an M2 bus next to C19's bus, and its tracks ran beside the cal tracks up to the
+buses. C9's 8-unit cal bit came out at 3.06 LSB in place of 2, and the cal step at 0.221 LSB. K now collects on a
+short M2 line in the gap between the CA block and the cal strip, where no cal track or bus runs, and the K sheet
+carries the port. The cal step is 0.244 LSB at tt and the 8-unit bits 1.975 LSB.
+
+## Edge dummies with a floating bottom plate
+
+LVS first found two dummies whose bottom plates were nets of their own. The wide gap at the sheet boundary had cut
+the solid M4 of the top dummy row from the corner ties. Every ring row and column now carries a solid M4 band on VSS.
+
+## Off-grid collector
+
+The K collector sat at the middle of the gap, 2.1225 um above the CA cells, and the kit's deck flagged M2, M3 and
+Via2 off the 5 nm grid. The script now rounds that position down to the grid.
+
+## Shield polygon too long for GDS
+
+The merged M4 shield with its pad holes was one polygon whose GDS record passed 0x8000 bytes; KLayout warned on
+reading it. The script now writes the shield as trapezoids.
+
+## ngspice control language in the weights deck
+
+In a `foreach` loop, `alter @vbp$n[acmag] = 1` does not substitute `$n` (the analysis saw no drive and stopped on a
+divide by zero); `alter vbp$n acmag = 1` does. `echo $&weight[10]` prints nothing, so each value goes through `let`
+first. `let const.name = ...` does not create a vector in the constants plot, so the deck creates each vector
+before the first analysis and assigns its elements.
+
+## Supply parameter in the array's rows
+
+The first whole run of signoff/array.toml stopped with an error on both rows, because the deck never uses {vdd}. The
+array holds capacitors only, so each row now says so in its reason.
+
+## Landing pads and tracks
+
+The rest of each net's coupling to X comes from its Via3 landings, which Magic couples to X by 2.3 to 2.9 aF a pad
+even under the plate. A pad on an outer slot couples about 0.5 aF more than one on an inner slot. A trial that put
+C9 on slot 0 and C8 on slot 3 in every column, to keep their long tracks apart, cut BP10's wiring from 1.91 pF to 1.84 pF only and made
+C9 and C8 heavier by 0.019% a unit, because both then sat on outer slots in every column. The slots keep their first
+appearance order in the column, so every net mixes outer and inner slots.
+
+Most of a bottom plate's wiring is the coupling between neighbouring M3 tracks, 0.2 um wide at a 0.41 um pitch, which
+run the height of the column. Spreading the slots to a 0.505 um pitch cut BP10's wiring from 1.86 pF to 1.67 pF and
+its coupling to other bottom nets from 1.29 pF to 1.08 pF. Of the 0.61 pF left between BP10 and BP9, about 0.28 pF is
+the sidewall of neighbouring Metal5 plates (618 C9 to C8 pairs at 0.45 fF), which only the placement could reduce.
+
+## Runs on the drawn array
+
+First layout:
+
+| Command | Result |
+|---|---|
+| `signoff run signoff/array.toml --only drc,lvs,pex` (CA among the main units) | PARTIAL: drc, lvs, pex pass, 2354 devices and 67 ports match |
+| `signoff sim signoff/array.toml array_weights --corner tt --out build/layout/sim1` (same array) | deck error on the capacitance lines; share_error_pct 0.112, cal_step_lsb 0.105 |
+| `signoff run signoff/array.toml --only drc,lvs,pex` (CA block, first try) | FAIL: lvs, two dummies with their own bottom-plate nets |
+| `signoff run signoff/array.toml --only drc,lvs,pex` (ring bands) | PARTIAL: drc, lvs, pex pass |
+| `signoff sim signoff/array.toml array_weights --corner tt --out build/layout/sim2` | share_error_pct 0.0018, cal_step_lsb 0.221, cal_p19_lsb 3.06 |
+| `signoff run signoff/array.toml --only drc,lvs,pex` (K collector) | FAIL: drc, M2, M3 and Via2 off grid |
+| `signoff sim signoff/array.toml array_weights --corner tt --out build/layout/sim3` | share_error_pct 0.0019, cal_step_lsb 0.244 |
+| `signoff run signoff/array.toml` | ERROR in spec: the deck never uses {vdd} |
+| `make layout && signoff run signoff/array.toml -v` | SIGNOFF PASS; drc 18 s, lvs 2 s, pex 2 s; layout_unit_moved caught by lvs |
+| `signoff sim signoff/array.toml array_weights --corner CORNER --out build/layout/weights_CORNER` | see the table below |
+| `signoff extract signoff/array.toml huscal_array` | 2.1 s, build/extracted/huscal_array.spice |
+
+Figures of the extracted array, printed by the array_weights deck:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C9 weight (units) | 512.169 | 512.156 | 512.184 |
+| C8 | 256.037 | 256.034 | 256.040 |
+| C7 | 127.896 | 127.904 | 127.887 |
+| C6 | 63.938 | 63.942 | 63.932 |
+| C5 | 31.980 | 31.981 | 31.978 |
+| C4 | 15.990 | 15.991 | 15.989 |
+| C3 | 7.9953 | 7.9956 | 7.9948 |
+| C2 | 3.9976 | 3.9978 | 3.9974 |
+| C1 | 1.9988 | 1.9989 | 1.9987 |
+| C0 | 0.9995 | 0.9995 | 0.9995 |
+| Cd | 0.9993 | 0.9993 | 0.9992 |
+| share_error_pct | 0.0019 | 0.0018 | 0.0021 |
+| cal_step_lsb | 0.2442 | 0.2450 | 0.2434 |
+| x_total_ff | 2686.8 | 2902.9 | 2470.9 |
+| x_fixed_ff | 54.8 | 54.8 | 54.8 |
+| main_unit_ff | 2.381 | 2.577 | 2.185 |
+| k_total_ff | 400.9 | 430.9 | 370.9 |
+| k_fixed_ff | 24.4 | 24.4 | 24.4 |
+
+Guard ring:
+
+| Command | Result |
+|---|---|
+| Magic flat extraction of the layout script with the Via4 of every pad removed (diagnosis) | inner plate 225.45 aF to X, edge 219.6 aF, corner 213.9 aF, top row under the CA gap 285.3 aF |
+| the same with the guard ring | every main plate 225.45 aF to X |
+| `signoff run build/layout2/array.toml -v` (a copy of signoff/array.toml reading build/layout2/gds, without the fault; guard ring, old slots) | SIGNOFF PASS; 2354 devices and 67 ports match; share_error_pct 0.0041 to 0.0049 |
+| `signoff sim build/layout2/array.toml array_weights --corner CORNER --out build/layout2/t1_CORNER` | share_error_pct 0.0045, 0.0041, 0.0049; C9 512.020 units at tt |
+| `signoff run build/layout2/array.toml --only drc,lvs,pex` (C9 and C8 on the outer slots) | PARTIAL: drc, lvs, pex pass; BP10 wiring 1.84 pF, C9 and C8 0.46 aF a unit heavier than the bottom group |
+| Magic flat extractions of four slot orders and two slot spreads | alternating orders raised BP10's wiring to 2.03 pF; the spread slots in first appearance order gave 1.67 pF and every net within 0.34 aF a unit |
+| `signoff run build/layout2/array.toml` (spread slots) | SIGNOFF PASS |
+| `signoff sim build/layout2/array.toml array_weights --corner CORNER --out build/layout2/t2_CORNER` | share_error_pct 0.0028, 0.0026, 0.0031 |
+| `make layout && signoff run signoff/array.toml -v` | SIGNOFF PASS; drc 20 s, lvs 2 s, pex 2 s; 8031 fF of wiring; layout_unit_moved caught by lvs |
+| `signoff sim signoff/array.toml array_weights --corner CORNER --out build/layout2/w_CORNER` | see the table below |
+| `$PYTHON_EXE layout/plot_layout.py build/gds/huscal_array.gds doc/huscal_array.png` | 107 kB |
+
+Figures of the extracted array, printed by the array_weights deck. A per-unit weight is the weight divided by the
+capacitor's unit count, and the percentage is its difference from the bottom group's per-unit weight.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C9 per unit | 1.00001 (+0.0042%) | 1.00001 (+0.0039%) | 1.00002 (+0.0047%) |
+| C8 | 1.00002 (+0.0048%) | 1.00002 (+0.0041%) | 1.00002 (+0.0051%) |
+| C7 | 0.99995 (-0.0027%) | 0.99995 (-0.0022%) | 0.99995 (-0.0023%) |
+| C6 | 0.99996 (-0.0011%) | 0.99996 (-0.0011%) | 0.99996 (-0.0011%) |
+| C5 | 0.99994 (-0.0028%) | 0.99995 (-0.0028%) | 0.99994 (-0.0031%) |
+| C4 | 0.99999 (+0.0022%) | 0.99999 (+0.0019%) | 0.99999 (+0.0025%) |
+| C3 | 0.99994 (-0.0034%) | 0.99994 (-0.0033%) | 0.99993 (-0.0036%) |
+| C2 | 0.99994 (-0.0034%) | 0.99994 (-0.0033%) | 0.99993 (-0.0036%) |
+| C1 | 0.99999 (+0.0013%) | 0.99999 (+0.0010%) | 0.99999 (+0.0016%) |
+| C0 | 1.00006 (+0.0088%) | 1.00005 (+0.0075%) | 1.00006 (+0.0091%) |
+| Cd | 0.99991 (-0.0057%) | 0.99992 (-0.0054%) | 0.99991 (-0.0062%) |
+| bottom_group_units | 31.9991 | 31.9992 | 31.9990 |
+| share_error_pct | 0.0028 | 0.0026 | 0.0031 |
+| cal_step_lsb | 0.2432 | 0.2440 | 0.2423 |
+| x_total_ff | 2727.2 | 2943.3 | 2511.2 |
+| x_fixed_ff | 96.3 | 96.3 | 96.3 |
+| main_unit_ff | 2.380 | 2.576 | 2.184 |
+| k_total_ff | 401.6 | 431.6 | 371.6 |
+| k_fixed_ff | 25.5 | 25.5 | 25.5 |
+
+The same figures before the guard ring, from the runs in build/layout/weights_CORNER:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C9 per unit | 1.00033 (+0.0946%) | 1.00030 (+0.0877%) | 1.00036 (+0.1032%) |
+| C8 | 1.00014 (+0.0761%) | 1.00013 (+0.0705%) | 1.00016 (+0.0829%) |
+| C7 | 0.99919 (-0.0197%) | 0.99925 (-0.0178%) | 0.99912 (-0.0211%) |
+| C6 | 0.99903 (-0.0360%) | 0.99910 (-0.0330%) | 0.99894 (-0.0389%) |
+| C5 | 0.99937 (-0.0013%) | 0.99942 (-0.0009%) | 0.99932 (-0.0013%) |
+| C4 | 0.99937 (-0.0016%) | 0.99941 (-0.0016%) | 0.99931 (-0.0016%) |
+| C3 | 0.99941 (+0.0023%) | 0.99945 (+0.0023%) | 0.99935 (+0.0027%) |
+| C2 | 0.99941 (+0.0023%) | 0.99945 (+0.0024%) | 0.99935 (+0.0027%) |
+| C1 | 0.99938 (-0.0004%) | 0.99943 (-0.0003%) | 0.99933 (-0.0003%) |
+| C0 | 0.99950 (+0.0121%) | 0.99954 (+0.0114%) | 0.99946 (+0.0133%) |
+| Cd | 0.99925 (-0.0131%) | 0.99931 (-0.0119%) | 0.99919 (-0.0142%) |
+| share error, relative (%) | 0.0616 | 0.0572 | 0.0672 |
+| cal_step_lsb | 0.2442 | 0.2450 | 0.2434 |
+| x_total_ff | 2686.8 | 2902.9 | 2470.9 |
+| x_fixed_ff | 54.8 | 54.8 | 54.8 |
+
+The guard plates add 41.5 fF of fixed capacitance to X. The main array's share of X (1024 main_unit_ff over
+x_total_ff) falls from 0.907 to 0.894 at tt, 0.891 at ff_hot. BP10's wiring in the signed-off netlist is 1.67 pF
+(1.86 pF before): 1.08 pF to other bottom nets (BP9 0.61 pF, BP8 0.21 pF, BP7 0.13 pF), 0.44 pF to VSS, 0.12 pF to XP
+and 0.04 pF to the substrate.

@@ -185,10 +185,10 @@ def main():
               f"attenuation {attenuation:.4f} VCM {found[f'vcm_{frame}']:.4f} V")
     for name in ("code_error_lsb", "offset_lsb", "gain_lsb"):
         print(f"{name} = {result[name]:.4f}")
-    # Remove the offset from the residues, as from the codes
-    offset = sum(errors) / len(errors)
-    print(f"residue_offset_lsb = {offset:.4f}")
-    print(f"residue_error_lsb = {max(abs(error - offset) for error in errors):.4f}")
+    # Residues without their offset, as the codes, then without their gain too
+    summary = measure.residue_summary(levels, errors, where["vref"])
+    for name in ("residue_offset_lsb", "residue_error_lsb", "residue_gain_lsb", "residue_inl_lsb"):
+        print(f"{name} = {summary[name]:.4f}")
 
     # Power and stress
     power = measure.power_uw([(where["vdd"], -found["supply_current"]), (where["vref"], -found["reference_current"])])

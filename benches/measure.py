@@ -237,3 +237,28 @@ def residue_errors(levels, codes, x_msb, x_end, vref=1.0):
         errors.append((measured - called) / lsb)
         attenuations.append(attenuation)
     return errors, attenuations
+
+
+def residue_summary(levels, errors, vref=1.0):
+    """Offset, worst error after offset removal, gain over the span and worst error after both, all in LSB.
+
+    The gain is the slope of the least-squares line through the residue errors against the input, over the span from
+    -VREF to +VREF. The upward trim makes the DAC a multiple of the bottom group while the input is sampled on the
+    whole array, so a mismatch sample carries a gain of its own; what is left about the line is the linearity."""
+    if len(levels) != len(errors) or len(levels) < 3:
+        raise MeasureError(f"need at least three levels with an error each, got {len(levels)} and {len(errors)}")
+    for value in (*levels, *errors):
+        if not isinstance(value, (int, float)) or value != value:
+            raise MeasureError(f"not a number: {value!r}")
+    mean_x = sum(levels) / len(levels)
+    spread = sum((x - mean_x) ** 2 for x in levels)
+    if spread < (0.1 * vref) ** 2:
+        raise MeasureError("the levels are too close together to give a gain")
+    offset = sum(errors) / len(errors)
+    slope = sum((x - mean_x) * (y - offset) for x, y in zip(levels, errors)) / spread
+    line = [offset + slope * (x - mean_x) for x in levels]
+    return {"residue_offset_lsb": offset,
+            "residue_error_lsb": max(abs(error - offset) for error in errors),
+            "residue_gain_lsb": slope * 2 * vref,
+            "residue_inl_lsb": max(abs(error - fit) for error, fit in zip(errors, line))}
+

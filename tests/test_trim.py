@@ -216,3 +216,32 @@ def test_netlist_rejects_unknown_parts():
         netlist.capacitors(NESTED.replace("RTIE substrate 0", "RTIE substrate XP"), "huscal_array", "x")
     with pytest.raises(measure.MeasureError):
         netlist.capacitors(NESTED.replace("2.5f", "big"), "huscal_array", "x")
+
+
+def test_residue_summary_known_answer():
+    levels = [-0.75, -0.25, 0.25, 0.75]
+    # Offset 0.2, a gain of -1 LSB over the span of 2 V, and +-0.05 about the line
+    errors = [0.2 - 0.5 * x + bump for x, bump in zip(levels, (0.05, -0.05, -0.05, 0.05))]
+    summary = measure.residue_summary(levels, errors, 1.0)
+    assert summary["residue_offset_lsb"] == pytest.approx(0.2)
+    assert summary["residue_gain_lsb"] == pytest.approx(-1.0)
+    assert summary["residue_inl_lsb"] == pytest.approx(0.05)
+    assert summary["residue_error_lsb"] == pytest.approx(0.425)
+
+
+def test_residue_summary_sign_of_gain():
+    levels = [-0.5, 0.0, 0.5]
+    assert measure.residue_summary(levels, [-0.1, 0.0, 0.1])["residue_gain_lsb"] == pytest.approx(0.4)
+    assert measure.residue_summary(levels, [0.1, 0.0, -0.1])["residue_gain_lsb"] == pytest.approx(-0.4)
+
+
+def test_residue_summary_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_summary([0.1, 0.2], [0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.residue_summary([0.1, 0.2, 0.3], [0.0, float("nan"), 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.residue_summary([0.5, 0.5, 0.5], [0.0, 0.1, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.residue_summary([0.1, 0.2, 0.3], [0.0, 0.1])
+

@@ -10,12 +10,18 @@ CORNER ?= tt
 all: cosim layout
 
 # Logic for cosimulation
-cosim:
+# Built again only when the RTL changes, so that a second make target never rebuilds the library under a running
+# simulation.
+COSIM_LIB = build/cosim/huscal_cosim.so
+cosim: $(COSIM_LIB)
+$(COSIM_LIB): $(wildcard rtl/*.sv rtl/*.v) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
 # Drawn core
-layout:
-	$(KLAYOUT_PYTHON) layout/huscal_array.py build/gds/huscal_array.gds
+ARRAY_GDS = build/gds/huscal_array.gds
+layout: $(ARRAY_GDS)
+$(ARRAY_GDS): layout/huscal_array.py
+	$(KLAYOUT_PYTHON) layout/huscal_array.py $@
 
 # Project tests
 test: test-python test-logic

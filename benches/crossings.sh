@@ -9,13 +9,17 @@ JOBS=${JOBS:-2}
 BENCHES=${BENCHES:-"comparator comp_noise cal_step reset_switch track_step input_leakage converter"}
 CROSSINGS=${CROSSINGS:-"ss_cold_typ ff_hot_low sf fs ss_cold_fast_rc ff_hot_slow_rc"}
 
+TABLE_ONLY=0
+
 usage() {
-  echo "usage: benches/crossings.sh [-j JOBS] [-b 'BENCH ...'] [-c 'CROSSING ...']" >&2
+  echo "usage: benches/crossings.sh [-j JOBS] [-b 'BENCH ...'] [-c 'CROSSING ...'] [-t]" >&2
+  echo "  -t: no runs, only the table from the logs already in $OUT" >&2
   exit 2
 }
 
-while getopts "j:b:c:h" option; do
+while getopts "j:b:c:th" option; do
   case "$option" in
+    t) TABLE_ONLY=1 ;;
     j) JOBS=$OPTARG ;;
     b) BENCHES=$OPTARG ;;
     c) CROSSINGS=$OPTARG ;;
@@ -51,11 +55,14 @@ run_one() {
 export -f run_one
 export CONFIG OUT
 
-rm -f "$OUT"/*.rc
-printf '%s\n' "${runs[@]}" | xargs -P "$JOBS" -L 1 bash -c 'run_one "$0" "$1"'
+if [ "$TABLE_ONLY" = 0 ]; then
+  rm -f "$OUT"/*.rc
+  printf '%s\n' "${runs[@]}" | xargs -P "$JOBS" -L 1 bash -c 'run_one "$0" "$1"'
+fi
 
 # Collect the figures into one table
 /usr/bin/python3 - "$CONFIG" "$OUT" "${runs[@]}" <<'EOF'
+import fnmatch
 import re
 import sys
 import tomllib
@@ -73,11 +80,20 @@ while pending:
     for spec in data.get("spec", []):
         figures[spec["name"]] = spec["figure"]
 
-FIGURES = re.compile(r"^(\S+) (\S+): (.*)$")
+# Rows listed as open in signoff/pending, such as those of blocks not built yet
+open_rows = []
+for line in Path("signoff/pending").read_text().splitlines():
+    key = line.split()[0] if line.strip() else ""
+    if key.count(":") == 2 and key.split(":")[1] == "spec":
+        open_rows.append(key.split(":")[2])
+
+# A figure line may carry the row's at settings after the crossing: "BENCH CROSSING vdd=1.08: ..."
+FIGURES = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*: (.*)$")
 
-lines = ["| Bench | Crossing | Figures | Status |", "|---|---|---|---|"]
+lines = ["| Bench | Crossing | Figures of the nominal run | Rows missed (any run, samples too) | Status |",
+         "|---|---|---|---|---|"]
 failed = misses = 0
 for run in runs:
     bench, crossing = run.split()
@@ -87,28 +103,28 @@ for run in runs:
     text = log.read_text() if log.exists() else ""
     status = int(rc_file.read_text()) if rc_file.exists() else None
 
-    # Figures printed by the run
+    # Figures printed by the nominal run
     values = {}
     for line in text.splitlines():
         found = FIGURES.match(line)
         if found and found[1] == bench and found[2] == crossing:
-            pairs = [PAIR.match(item.strip()) for item in found[3].split(", ")]
+            pairs = [PAIR.match(item.strip()) for item in found[4].split(", ")]
             if all(pairs):
                 values.update((pair[1], pair[2]) for pair in pairs)
 
     # Verdicts that signoff printed for the rows
-    missed, unmeasured = {}, []
+    missed, unmeasured, waiting = [], [], []
     for line in text.splitlines():
         found = ROW.match(line)
         if not found:
             continue
+        listed = any(fnmatch.fnmatch(found[1], row) for row in open_rows)
         if found[2] == "missed":
-            figure = figures.get(found[1], "").split(".")[-1]
-            missed[figure] = f"{found[1]}: {found[3]}"
+            missed.append(f"{found[1]}{' (listed)' if listed else ''}: {found[3]}")
         elif found[2] == "not measured":
-            unmeasured.append(found[1])
+            (waiting if listed else unmeasured).append(found[1])
 
-    # A run failed when it printed no figures, a row went unmeasured, or signoff stopped
+    # A run failed when it printed no figures, a row went unmeasured that is not listed, or signoff stopped
     problems = []
     if status is None:
         problems.append("no exit status")
@@ -119,23 +135,20 @@ for run in runs:
     if unmeasured:
         problems.append("not measured: " + ", ".join(unmeasured))
 
-    cells = []
-    for figure, value in values.items():
-        if figure in missed:
-            cells.append(f"**{figure}={value}** (misses {missed[figure]})")
-            misses += 1
-        else:
-            cells.append(f"{figure}={value}")
+    misses += len(missed)
     if problems:
         failed += 1
         verdict = f"FAILED ({'; '.join(problems)}; see {log})"
     else:
-        verdict = "ran" if not missed else f"ran, {len(missed)} missed"
-    lines.append(f"| {bench} | {crossing} | {', '.join(cells) or '-'} | {verdict} |")
+        verdict = "ran"
+    if waiting:
+        verdict += "; not measured, open in signoff/pending: " + ", ".join(waiting)
+    figures_text = ", ".join(f"{figure}={value}" for figure, value in values.items()) or "-"
+    lines.append(f"| {bench} | {crossing} | {figures_text} | {'; '.join(missed) or '-'} | {verdict} |")
 
 summary = out / "summary.md"
 text = "# Crossings\n\n" + "\n".join(lines) + "\n"
-text += f"\n{len(runs)} runs, {failed} failed, {misses} figures missing their rows.\n"
+text += f"\n{len(runs)} runs, {failed} failed, {misses} rows missed.\n"
 summary.write_text(text)
 print(text, end="")
 print(f"crossings: table in {summary}")

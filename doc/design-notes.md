@@ -342,3 +342,75 @@ The guard plates add 41.5 fF of fixed capacitance to X. The main array's share o
 x_total_ff) falls from 0.907 to 0.894 at tt, 0.891 at ff_hot. BP10's wiring in the signed-off netlist is 1.67 pF
 (1.86 pF before): 1.08 pF to other bottom nets (BP9 0.61 pF, BP8 0.21 pF, BP7 0.13 pF), 0.44 pF to VSS, 0.12 pF to XP
 and 0.04 pF to the substrate.
+
+## Input current at fast, hot and low supply
+
+The review of the first cut ran the converter at ff, 125 C and 1.08 V with res and cap bcs, and its residue errors
+grew with the input's distance from mid-scale (-0.26 LSB at the lowest level, +0.16 LSB at the highest), while
+track_step gave 0.12 LSB with every plate lagging the input by the same 0.23 mV. A DC current of about 0.1 uA a side
+flowed through the 1 kohm source while tracking. Probes of that condition found the idle plate drivers (-28 nA at
+0.06 V, +47 nA at 0.94 V) and, in the bootstrap, the recharge PMOS XMCH: its gate sits at CT while the switch is on,
+and with the input near VSS CT ends some 80 mV below VDD, so a 1/0.13 um device conducted from VDD into CT and through
+the switch into the input. The gate driver's pull-up XMPU, whose drain P follows the input while on, leaked the same
+way. XMCH is now 0.3/1 um, which still refills CT with a time constant of about 25 ns at ff in the 750 ns it has, and
+XMPU is 0.3/0.5 um.
+
+The new bench input_leakage holds a conversion's final codes on the plates at the two ends of full scale (codes 1000
+and 23), with the common mode at 0.45 V, where the low input dips below VSS, and reads the sampled input from the
+plates and the droop of X while held. The common mode of 0.45 V gave the largest error at that crossing (0.080 LSB,
+against 0.058 LSB at 0.5 V and 0.069 LSB at 0.55 V). Its row input_leakage holds the error to the plan's 0.25 LSB at
+ff_hot and 1.08 V.
+
+| Command | Result |
+|---|---|
+| `signoff sim signoff/huscal.toml input_leakage --corner ff_hot --at vdd=1.08 -j 1 --out build/leak_old`, in a copy of the tree with the first cut's huscal_boot | leakage_error_lsb 0.109, leakage_current_na 109.5, input_current_na 488.5 |
+| `signoff sim signoff/huscal.toml input_leakage --corner ff_hot --at vdd=1.08 -j 1 --out build/dev/leak_ff` | leakage_error_lsb 0.080, leakage_current_na 78.6, input_current_na 433.2 |
+| `signoff sim signoff/huscal.toml comparator comp_noise cal_step reset_switch track_step input_leakage --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/dev/short` | input_leakage 0.0069 LSB at tt and 0.0062 LSB at ss_cold (both at 1.08 V), 0.080 LSB at ff_hot; track_settle 0.0014, 0.0008 and 0.041 LSB |
+
+The input current that the datasheet will state is input_current_na, the larger side's average over the last 18 ns
+of tracking: 211 nA at tt, 134 nA at ss_cold and 433 nA at ff_hot, all at 1.08 V. Most of it is common to both sides,
+the top plates following VCM as it recovers from the precharge; half the difference of the two sides,
+leakage_current_na, is what turns into error (0.32 nA at tt, 0.03 nA at ss_cold, 78.6 nA at ff_hot). The idle plate
+drivers, whose PMOS gate stands only 80 mV above VREF at 1.08 V, were not changed here and are the likeliest rest of
+it at ff_hot; no probe separated them from the bootstrap after the change. At 0.080 LSB the error keeps two thirds of
+its budget.
+
+## Comparator offset spread
+
+The plan budgets 0.9 LSB of offset sigma at the input, and X reaches the comparator attenuated by about 0.81 to 0.90
+(the converter's MSB trials read 0.901 at tt), so the row comp_offset_sigma holds the sigma at the comparator's own
+inputs to 1.42 mV. The bench comp_offset halves a window of +-10 mV twelve times with alterparam inside one run, so
+each sample keeps its draw, confirms the result 50 uV either side, and prints no figure when the decisions disagree or
+the offset sits at the window's edge.
+
+| Command | Result |
+|---|---|
+| `signoff sim signoff/huscal.toml comp_offset --corner tt -j 1 --out build/dev/off_tt` | 30 samples, offset_mv -1.54 to 2.61, sigma 0.929 mV (row met, at most 1.42) |
+
+## Comparator benches at the converter's lowest common mode
+
+The comparator benches ran at 0.6 VDD - 50 mV, a guess. The converter now prints x_cm_min_v, the lowest common mode
+of X at any decision of the pattern: 0.6945 V at tt (0.579 VDD), and 0.622 V at ss_cold and 0.768 V at ff_hot on the
+first drawn array (0.576 and 0.582 VDD). comparator.sp, comp_noise.sp and comp_offset.sp now take 0.575 VDD, at or
+below that at every corner.
+
+## Gain of a trimmed mismatch sample
+
+The first form of the mismatch rows held the worst residue error after offset removal to 0.5 LSB. Sample 1 at tt gave
+0.549 LSB: its residues fell evenly from +0.064 LSB at the lowest level to -1.030 LSB at the highest, with codes 703
+and 959 one below the ideal at two levels. Its trim codes were 0, 0, 1, 1 and 2 cal LSB for C5 to C9, and its bottom
+group weighed 32.041 units. The upward trim makes C5 to C9 multiples of the bottom group while the input is sampled on
+the whole array, so the bottom group's random share error stays as a gain of the converter, which the plan puts at
+1.1 LSB rms of span. A least-squares line through the residues has a slope of -1.18 LSB of span, and the residues
+stand within 0.097 LSB of it (sample 2: gain -0.11 LSB, 0.056 LSB about the line).
+
+No change to a cell removes a random gain that the trim's reference sets, and the specification holds the code error
+after offset removal only, which the sample meets (0.75 LSB against 1). The converter now prints the residues' gain
+(residue_gain_lsb, over the span) and their worst error about the line (residue_inl_lsb). The row residue_inl_mismatch
+holds the linearity that the trim leaves to 0.25 LSB, two trim remainders of half a cal step. The first row,
+residue_error_mismatch, stays as it was and stands in signoff/pending as a listed miss.
+
+| Command | Result |
+|---|---|
+| `signoff sim signoff/huscal.toml converter --corner tt -j 1 --out build/dev/conv_tt` (nominal and both samples) | nominal: code error 0, residue error 0.035 LSB; sample 1: code error 0.75, residue error 0.549, msb_untrimmed 0.159 LSB; sample 2: code error 0.875 (every code but one a step low, an offset), residue error 0.077, msb_untrimmed 0.109 LSB |
+| the same residues through `measure.residue_summary` | sample 1: gain -1.18 LSB, linearity 0.097 LSB; sample 2: gain -0.11 LSB, linearity 0.056 LSB; nominal: gain -0.07 LSB, linearity 0.009 LSB |

@@ -143,8 +143,9 @@ now covers it.
        CT while the switch is on, and CT ends some 80 mV below VDD with the input near VSS. The gate driver's
        pull-up (XMPU) is 0.3/0.5 um in place of 0.5/0.13 um, since P follows the input while on.
      - Row ``input_leakage`` on bench ``input_leakage`` at ff_hot and 1.08 V, held to the plan's 0.25 LSB: 0.080 LSB
-       (0.109 LSB with the first cut's devices), schematic cells with the extracted array. ``make crossings`` runs the
-       converter at ff, 125 C and 1.08 V.
+       (0.109 LSB with the first cut's devices), schematic cells with the extracted array. ``make crossings``: the
+       converter at ff, 125 C and 1.08 V gave residue errors of +0.156 LSB at the lowest level and -0.155 LSB at the
+       highest (0.159 LSB worst after offset removal, against -0.26 and +0.16 LSB in the review).
    * - F4
      - Inputs at code centres hide any error under 0.5 LSB, so a code error of 0 showed no margin.
      - moderate
@@ -156,13 +157,16 @@ now covers it.
      - A residue error taken against a fixed half step reads a comparator offset that moves a code as a DAC error.
      - moderate
      - The residue is taken against what the produced code calls for, the input less that code's DAC level.
-     - ``tests/test_trim.py``: the same DAC error read with the code moved one step either way.
+     - ``tests/test_trim.py``: the same DAC error read with the code moved one step either way. ``make
+       converter-offset``: with 2 mV forced on the comparator every code moved one step and the residue error read
+       0.038 LSB against 0.035 LSB without.
    * - F5
      - The comparator kicks both top plates at each clock, and the first cut nulled the resulting code error by
        balancing the plate drivers at tt.
      - checked, holds
      - The crossings keep sf and fs.
-     - ``make crossings`` (converter at sf and fs, recorded in the design notes).
+     - ``make crossings`` (recorded in the design notes): code error 0 at sf and fs, residue error 0.017 and
+       0.070 LSB.
    * - F6
      - The benches and the logic scripts stopped after a number of seconds.
      - minor
@@ -176,3 +180,12 @@ now covers it.
        of about 0.8.
      - Row ``comp_offset_sigma`` on bench ``comp_offset``, which finds each sample's offset by bisection inside one
        run: sigma 0.929 mV over 30 fixed-seed samples at tt, within 1.42 mV.
+   * - F7
+     - Found in this issue's runs. At ff_hot the residues show a gain of -0.54 LSB of span that grows toward full
+       scale (0.29 LSB worst after offset removal): the comparator's large input pair draws gate tunnelling current
+       from the higher top plate while CLKC is high (130 nA a device at 1.24 V, ff, 125 C, in the kit's model).
+     - moderate, no row missed
+     - Open: a shorter active phase of the preamplifier removed nearly all of it in a probe (-2.14 to -0.028 LSB over
+       ten cycles at 0.855 V apart); the model carries it until the comparator changes.
+     - Reported rows ``residue_error`` and ``residue_gain`` at every corner; the probes in the design notes.
+

@@ -414,3 +414,129 @@ residue_error_mismatch, stays as it was and stands in signoff/pending as a liste
 |---|---|
 | `signoff sim signoff/huscal.toml converter --corner tt -j 1 --out build/dev/conv_tt` (nominal and both samples) | nominal: code error 0, residue error 0.035 LSB; sample 1: code error 0.75, residue error 0.549, msb_untrimmed 0.159 LSB; sample 2: code error 0.875 (every code but one a step low, an offset), residue error 0.077, msb_untrimmed 0.109 LSB |
 | the same residues through `measure.residue_summary` | sample 1: gain -1.18 LSB, linearity 0.097 LSB; sample 2: gain -0.11 LSB, linearity 0.056 LSB; nominal: gain -0.07 LSB, linearity 0.009 LSB |
+
+## Forced comparator offset in the converter
+
+The residue error is taken against the residue that the produced code calls for, so a comparator offset that moves
+the codes must leave it where it was. `make converter-offset` (benches/offset.toml: the converter with a 2 mV source in
+series with the gate of the comparator's input device XMIP, in copies of huscal_comp, huscal_core and huscal) at tt:
+every code of the pattern moved one step down (offset_lsb -1, code_error_lsb 0), and residue_error_lsb read 0.0379
+against 0.0350 without the offset (run A of the README), residue_gain_lsb -0.075 against -0.071, residue_inl_lsb
+0.0091 against 0.009.
+
+## Make targets that rebuilt the cosimulation library under running simulations
+
+`make mismatch-corners` and `make converter-offset` each rebuilt build/cosim/huscal_cosim.so, because the cosim target
+was phony and rtl/build_cosim.sh starts from an empty folder. A copy of the tree taken while one of them was building
+had no library, and its converter run stopped at once ("build/cosim/huscal_cosim.so is missing"). The library and the
+array's GDS are now file targets that depend on their sources, so a second target leaves them alone.
+
+## Comparator gate current at fast, hot and high supply
+
+The converter's residue errors at ff_hot (1.32 V) fall smoothly from +0.303 LSB at the lowest level to -0.276 LSB at
+the highest, faster than linearly toward the ends: a gain of -0.54 LSB of span and 0.077 LSB about the line, against
+-0.07 LSB of gain at tt. The attenuation read at every MSB trial was the same to 0.03%, so the sampled charge is linear,
+and the error arises during the search. It is not the bootstrap change of F3: a copy of the tree with the first cut's
+huscal_boot gave 0.314 LSB and a gain of -0.58 LSB at ff_hot. The tracking and hold of input_leakage, run at 1.32 V
+with the pattern's outer level (+-0.876 V at 0.5 V common mode), gave only 0.034 LSB.
+
+Probes in a copy of input_leakage, with the plates held at code 512 so that X stands 0.855 V apart (XP 0.386 V, XN
+1.240 V) for ten cycles:
+
+| Probe (copy of input_leakage, ff_hot and tt at 1.32 V) | X moved, referred to the input |
+|---|---|
+| CLKC held low | -0.086 LSB at ff_hot, -0.016 LSB at tt |
+| CLKC clocked ten times, high for 31 ns as in the converter | -2.14 LSB at ff_hot, -0.47 LSB at tt |
+| CLKC clocked ten times, high for 7.8 ns | -0.028 LSB at ff_hot, -0.086 LSB at tt |
+| one input device (40/0.8 um, ng 8) at .op with its gate at 1.24 V, source and drain at 0 V | 130 nA into the gate at ff_hot, 19 nA at tt |
+
+The comparator's input pair is large for offset (32 um2 a device), and while CLKC is high its channel sits near 0 V
+under a gate at X: the kit's model gives it a gate tunnelling current of about 130 nA at ff, 125 C with 1.24 V on the
+gate, which drains the top plate of the side that stands higher, and more so the further it stands from VCM. Over a
+conversion the early trials, where X is furthest apart, lose the most, which reads as a gain that grows toward full
+scale. At 1.08 V (ff_hot_low) the common mode and the gate voltage are lower and the gain is -0.30 LSB.
+
+No row misses: every code of the pattern is right at ff_hot and at every crossing, and the residue error is a reported
+row. It is left for the next change to the comparator: the probes show that a shorter active phase of the preamplifier
+(CLKC or an internal pulse of a few ns, enough for the 3.4 ns decision at ss_cold) would remove nearly all of it, and
+that a smaller input pair would cut it in proportion to its area, at the cost of offset. The model must carry it until
+then.
+
+## Crossings
+
+`make crossings` (benches/crossings.sh with 4 jobs, then `bash benches/crossings.sh -t` to redraw the table after a fix
+to its parser) ran the shortest benches and the converter at six crossings of benches/crossings.toml: ss_cold_typ (ss,
+-40 C, 1.08 V, typical passives), ff_hot_low (ff, 125 C, 1.08 V, res and cap bcs), sf and fs (27 C, 1.2 V), and the
+passives against the transistors, ss_cold_fast_rc (ss, -40 C, 1.08 V, res and cap bcs) and ff_hot_slow_rc (ff, 125 C,
+1.32 V, res and cap wcs). input_leakage runs at 1.08 V everywhere, as its row's `at` says. The converter ran its two
+mismatch samples too, since the mismatch rows take the crossing in place of tt.
+
+| Bench | ss_cold_typ | ff_hot_low | sf | fs | ss_cold_fast_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|---|
+| comparator resolve_ns | 3.360 | 3.250 | 2.699 | 2.580 | 3.361 | 2.500 |
+| comp_noise noise_mv | 0.074 | 0.138 | 0.101 | 0.098 | 0.074 | 0.139 |
+| cal_step cal_step_lsb | 0.2427 | 0.2418 | 0.2428 | 0.2428 | 0.2418 | 0.2436 |
+| reset_switch ron_ohm | 339 | 313 | 247 | 228 | 356 | 224 |
+| track_step settle_lsb | 0.0024 | 0.093 | 0.0016 | 0.0010 | 0.0059 | 0.038 |
+| track_step gate_stress_v | 1.121 | 1.114 | 1.140 | 1.132 | 1.121 | 1.249 |
+| input_leakage leakage_error_lsb (1.08 V) | 0.0088 | 0.080 | 0.0076 | 0.0056 | 0.0134 | 0.079 |
+| input_leakage input_current_na (1.08 V) | 177 | 433 | 211 | 211 | 242 | 302 |
+| converter code_error_lsb | 0 | 0 | 0 | 0 | 0 | 0 |
+| converter residue_error_lsb | 0.008 | 0.159 | 0.017 | 0.070 | 0.006 | 0.264 |
+| converter residue gain, LSB of span | -0.013 | -0.301 | -0.039 | -0.132 | -0.006 | -0.489 |
+| converter residue linearity (LSB) | 0.005 | 0.034 | 0.005 | 0.017 | 0.005 | 0.070 |
+| converter vcm_drift_mv | 1.121 | 0.023 | 0.742 | 0.769 | 0.199 | 1.203 |
+| converter x_cm_min_v | 0.623 | 0.625 | 0.694 | 0.695 | 0.623 | 0.766 |
+| converter power_uw | 34.8 | 48.6 | 42.8 | 43.1 | 38.2 | 52.5 |
+| converter gate_stress_v | 1.361 | 1.390 | 1.372 | 1.334 | 1.361 | 1.367 |
+| converter mismatch samples: code_error_lsb | 0.75, 0.875 | 0.625, 0 | 0.75, 0 | 0.75, 0.875 | 0.75, 0.875 | 0.625, 0 |
+| converter mismatch samples: residue gain, LSB of span | -1.12, -0.06 | -1.43, -0.35 | -1.14, -0.08 | -1.25, -0.17 | -1.11, -0.05 | -1.63, -0.53 |
+| converter mismatch samples: residue linearity (LSB) | 0.100, 0.058 | 0.114, 0.051 | 0.100, 0.058 | 0.102, 0.050 | 0.099, 0.058 | 0.130, 0.070 |
+
+The residue gain and linearity of the runs that started before the converter printed them were computed from each
+run's printed residues with `measure.residue_summary`. Every block kept working at every crossing, and no row with a
+limit missed apart from residue_error_mismatch on sample 1 at all six (0.51 to 0.79 LSB), the listed miss of the
+gain that the trim's reference leaves. The crossings table first marked 12 runs failed: the six input_leakage runs,
+because its parser did not read a figure line that carries the row's `vdd=1.08`, and the converter runs, because
+model_agreement is not measured until the model exists; the parser now reads both, and takes rows open in
+signoff/pending as open. One converter run stays failed in the table: at ff_hot_low signoff did not judge
+vcm_settled, reading 0.023 mV against 5 mV as a figure printed without its prefix; the converter bench now lists
+vcm_drift_mv in as_printed, and that crossing was not run again. F5 holds: at sf and fs the code error is 0 and the
+residue error 0.017 and 0.070 LSB.
+
+## Mismatch samples at ss_cold and ff_hot
+
+`make mismatch-corners` ran the converter nominal and its two samples at ss_cold and ff_hot. The trim codes of each
+run are computed from its own capacitances; the cap corners scale every unit alike and the cap model's temperature
+coefficient is the same for every unit, so these are the 27 C codes: both samples got the same codes as at tt
+(sample 1: 0, 0, 1, 1, 2 for C5 to C9; sample 2: all 0), and the same untrimmed MSB error within 0.0004 LSB (0.1593
+and 0.1089 LSB at tt), which also shows that each corner drew the same die.
+
+| Figure | ss_cold nominal | ss_cold samples 1, 2 | ff_hot nominal | ff_hot samples 1, 2 |
+|---|---|---|---|---|
+| code_error_lsb | 0 | 0.75, 0.875 | 0 | 0.625, 0 |
+| residue_error_lsb (offset removed) | 0.009 | 0.522, 0.072 | 0.290 | 0.813, 0.301 |
+| residue gain, LSB of span | -0.015 | -1.13, -0.06 | -0.54 | -1.68, -0.57 |
+| residue linearity (LSB) | 0.004 | 0.101, 0.061 | 0.077 | 0.131, 0.072 |
+| vcm_drift_mv | 3.348 | 3.441, 3.500 | 0.065 | 0.073, 0.084 |
+| power_uw | 32.9 | 32.9, 32.7 | 65.1 | 65.0, 64.7 |
+| gate_stress_v | 1.361 | 1.364, 1.369 | 1.357 | 1.367, 1.374 |
+
+The make target exits with 1, because residue_error_mismatch misses on sample 1 at both corners (0.522 and 0.813 LSB),
+the listed miss. code_error_mismatch and residue_inl_mismatch hold on every sample at both corners.
+
+## C9 measured on transistors
+
+`signoff sim signoff/huscal.toml msb_trim msb_offset -j 2 --out build/dev/trim` (run E of the README), at tt:
+
+| Run | VCM at role A and B releases | raw A, B | code | computed | gap (cal LSB) |
+|---|---|---|---|---|---|
+| msb_trim sample 1 | 0.7216, 0.7197 V | 1, 0 | -1 | -0.65 | 0.35 |
+| msb_trim sample 2 | 0.7183, 0.7163 V | -3, -4 | -1 | -0.44 | 0.556 |
+| msb_offset, no mismatch | 0.7198, 0.7178 V | -1, 0 | 1 | -0.06 | 1.06 |
+| msb_offset, 2 mV on XMIP | | -5, -5 | 0 | | |
+
+The roles now decide 2 mV apart in VCM. The nominal die shows what one role pair leaves: a residue of -0.06 cal LSB
+sits between two floors, B - A is 1, and a half step becomes a whole code, 1.06 cal LSB from the computed value. No row
+judges it (msb_code_on_chip holds the samples, 0.35 and 0.556), but it is why trim_seq must average several role
+pairs and carry the half step (signoff/pending) rather than round one pair.

@@ -540,3 +540,12 @@ The roles now decide 2 mV apart in VCM. The nominal die shows what one role pair
 sits between two floors, B - A is 1, and a half step becomes a whole code, 1.06 cal LSB from the computed value. No row
 judges it (msb_code_on_chip holds the samples, 0.35 and 0.556), but it is why trim_seq must average several role
 pairs and carry the half step (signoff/pending) rather than round one pair.
+
+## Time of the whole CI run
+
+`git clone /work/main /tmp/ci && cd /tmp/ci && HOME=/tmp/cihome bash .ci/run` (commit 504f6fe, an empty HOME, 8 cores):
+green, 948 s in all. signoff/array.toml: SIGNOFF PASS (drc, lvs, pex; the fault layout_unit_moved fails lvs).
+signoff/huscal.toml: SIGNOFF OPEN, spec 890 s, 17 of 24 items passed, and the 7 that failed are the rows listed in
+signoff/pending (model_agreement, sndr_trimmed, logic_bench, the three flow rows and residue_error_mismatch). The
+longest bench was the converter at ss_cold, about 823 s from the first to the last file written in its run folder
+(tt 805 s, its two samples 784 and 794 s, ff_hot 759 s); msb_offset took 517 s.

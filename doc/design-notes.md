@@ -345,6 +345,8 @@ and 0.04 pF to the substrate.
 
 ## Input current at fast, hot and low supply
 
+The runs below simulate the schematic cells with the extracted huscal_array.
+
 The review of the first cut ran the converter at ff, 125 C and 1.08 V with res and cap bcs, and its residue errors
 grew with the input's distance from mid-scale (-0.26 LSB at the lowest level, +0.16 LSB at the highest), while
 track_step gave 0.12 LSB with every plate lagging the input by the same 0.23 mV. A DC current of about 0.1 uA a side
@@ -377,6 +379,8 @@ its budget.
 
 ## Comparator offset spread
 
+The comparator's schematic alone.
+
 The plan budgets 0.9 LSB of offset sigma at the input, and X reaches the comparator attenuated by about 0.81 to 0.90
 (the converter's MSB trials read 0.901 at tt), so the row comp_offset_sigma holds the sigma at the comparator's own
 inputs to 1.42 mV. The bench comp_offset halves a window of +-10 mV twelve times with alterparam inside one run, so
@@ -395,6 +399,8 @@ first drawn array (0.576 and 0.582 VDD). comparator.sp, comp_noise.sp and comp_o
 below that at every corner.
 
 ## Gain of a trimmed mismatch sample
+
+Schematic cells with the extracted huscal_array.
 
 The first form of the mismatch rows held the worst residue error after offset removal to 0.5 LSB. Sample 1 at tt gave
 0.549 LSB: its residues fell evenly from +0.064 LSB at the lowest level to -1.030 LSB at the highest, with codes 703
@@ -417,6 +423,8 @@ residue_error_mismatch, stays as it was and stands in signoff/pending as a liste
 
 ## Forced comparator offset in the converter
 
+Schematic cells with the extracted huscal_array.
+
 The residue error is taken against the residue that the produced code calls for, so a comparator offset that moves
 the codes must leave it where it was. `make converter-offset` (benches/offset.toml: the converter with a 2 mV source in
 series with the gate of the comparator's input device XMIP, in copies of huscal_comp, huscal_core and huscal) at tt:
@@ -432,6 +440,8 @@ had no library, and its converter run stopped at once ("build/cosim/huscal_cosim
 array's GDS are now file targets that depend on their sources, so a second target leaves them alone.
 
 ## Comparator gate current at fast, hot and high supply
+
+Every run here simulates the schematic cells with the extracted huscal_array.
 
 The converter's residue errors at ff_hot (1.32 V) fall smoothly from +0.303 LSB at the lowest level to -0.276 LSB at
 the highest, faster than linearly toward the ends: a gain of -0.54 LSB of span and 0.077 LSB about the line, against
@@ -463,6 +473,8 @@ that a smaller input pair would cut it in proportion to its area, at the cost of
 then.
 
 ## Crossings
+
+Every run here simulates the blocks' schematics with huscal_array extracted from its layout.
 
 `make crossings` (benches/crossings.sh with 4 jobs, then `bash benches/crossings.sh -t` to redraw the table after a fix
 to its parser) ran the shortest benches and the converter at six crossings of benches/crossings.toml: ss_cold_typ (ss,
@@ -506,6 +518,8 @@ residue error 0.017 and 0.070 LSB.
 
 ## Mismatch samples at ss_cold and ff_hot
 
+Schematic cells with the extracted huscal_array, as every converter run.
+
 `make mismatch-corners` ran the converter nominal and its two samples at ss_cold and ff_hot. The trim codes of each
 run are computed from its own capacitances; the cap corners scale every unit alike and the cap model's temperature
 coefficient is the same for every unit, so these are the 27 C codes: both samples got the same codes as at tt
@@ -526,6 +540,8 @@ The make target exits with 1, because residue_error_mismatch misses on sample 1 
 the listed miss. code_error_mismatch and residue_inl_mismatch hold on every sample at both corners.
 
 ## C9 measured on transistors
+
+Schematic cells with the extracted huscal_array.
 
 `signoff sim signoff/huscal.toml msb_trim msb_offset -j 2 --out build/dev/trim` (run E of the README), at tt:
 

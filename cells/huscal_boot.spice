@@ -23,8 +23,9 @@ XMEN SMPBD SMPD VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p p
 * Recharge the capacitor to VDD while off
 * The PMOS wells ride on CT, which rises above VDD while the switches are on. XMCH is long and
 * narrow because its gate sits at CT while on: with VIN near VSS, CT ends some 80 mV below VDD and
-* a minimum device passed about 50 nA into the input at ff, 125 C and 1.08 V.
-XMCH CT G VDD CT sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ refills CT with tau about 25 ns at ff, 750 ns to do it
+* the first cut's 1/0.13 um device conducted from VDD into the input at ff, 125 C and 1.08 V. With
+* XMPU below, input_leakage there fell from 0.109 to 0.080 LSB (79 nA of leakage difference a side).
+XMCH CT G VDD CT sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ refills CT in the 750 ns off: track_step 0.041 LSB at ff_hot
 XMCL CB SMPBD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * Connect the capacitor across gate and input while on

@@ -43,24 +43,28 @@ CWDOUT DOUT VSS 5f
 .ends huscal_core
 
 * Macro with its logic
-* Until the trim sequencer is built, trim mode runs the measurement engine on C9 alone.
 .subckt huscal VDD VSS VREF VINP VINN CLK RST_N TRIM_MODE
 + TRIM_IN24 TRIM_IN23 TRIM_IN22 TRIM_IN21 TRIM_IN20 TRIM_IN19 TRIM_IN18 TRIM_IN17 TRIM_IN16 TRIM_IN15 TRIM_IN14 TRIM_IN13 TRIM_IN12
 + TRIM_IN11 TRIM_IN10 TRIM_IN9 TRIM_IN8 TRIM_IN7 TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DVALID
++ TRIM_OUT24 TRIM_OUT23 TRIM_OUT22 TRIM_OUT21 TRIM_OUT20 TRIM_OUT19 TRIM_OUT18 TRIM_OUT17 TRIM_OUT16 TRIM_OUT15 TRIM_OUT14
++ TRIM_OUT13 TRIM_OUT12 TRIM_OUT11 TRIM_OUT10 TRIM_OUT9 TRIM_OUT8 TRIM_OUT7 TRIM_OUT6 TRIM_OUT5 TRIM_OUT4 TRIM_OUT3 TRIM_OUT2
++ TRIM_OUT1 TRIM_OUT0 TRIM_DONE
 XCORE VDD VSS VREF VINP VINN SMP RST HOLD PRE CLKC
 + DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
 + CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0 DOUT huscal_core
-XLOGIC CLK RST_N TRIM_MODE VDD VSS VSS DOUT
+XLOGIC CLK RST_N TRIM_MODE
 + TRIM_IN24 TRIM_IN23 TRIM_IN22 TRIM_IN21 TRIM_IN20 TRIM_IN19 TRIM_IN18 TRIM_IN17 TRIM_IN16 TRIM_IN15 TRIM_IN14 TRIM_IN13 TRIM_IN12
-+ TRIM_IN11 TRIM_IN10 TRIM_IN9 TRIM_IN8 TRIM_IN7 TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
++ TRIM_IN11 TRIM_IN10 TRIM_IN9 TRIM_IN8 TRIM_IN7 TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT
 + SMP RST HOLD PRE CLKC
 + DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
 + CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0
 + DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DVALID
-+ RA4 RA3 RA2 RA1 RA0 RB4 RB3 RB2 RB1 RB0 MD5 MD4 MD3 MD2 MD1 MD0 MC4 MC3 MC2 MC1 MC0 MDONE huscal_ctrl
++ TRIM_OUT24 TRIM_OUT23 TRIM_OUT22 TRIM_OUT21 TRIM_OUT20 TRIM_OUT19 TRIM_OUT18 TRIM_OUT17 TRIM_OUT16 TRIM_OUT15 TRIM_OUT14
++ TRIM_OUT13 TRIM_OUT12 TRIM_OUT11 TRIM_OUT10 TRIM_OUT9 TRIM_OUT8 TRIM_OUT7 TRIM_OUT6 TRIM_OUT5 TRIM_OUT4 TRIM_OUT3 TRIM_OUT2
++ TRIM_OUT1 TRIM_OUT0 TRIM_DONE huscal_logic
 .ends huscal

@@ -1,8 +1,8 @@
 * huscal SAR logic, cosimulated
-* Loads sar_ctrl, built by make cosim, as a d_cosim model for the converter and trim benches.
+* Loads sar_ctrl alone, built by make cosim, as a d_cosim model for the MSB trim bench, which drives its engine.
 * One clock of 16 MHz; outputs switch 200 ps after each edge.
 
-.model huscal_logic d_cosim simulation="$ROOT/build/cosim/huscal_cosim.so" delay=200p
+.model sar_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=200p
 
 .subckt huscal_ctrl
 + CLK RST_N MEAS MSEL2 MSEL1 MSEL0 DOUT T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6
@@ -38,7 +38,7 @@ alogic [
 + d_calp15 d_calp14 d_calp13 d_calp12 d_calp11 d_calp10 d_calp9 d_calp8 d_calp7 d_calp6 d_calp5 d_calp4 d_calp3
 + d_calp2 d_calp1 d_calp0 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp10 d_dp9 d_dp8
 + d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_clkc d_pre d_hold d_rst d_smp
-+ ] huscal_logic
++ ] sar_ctrl_cosim
 
 * Output pins
 aoutputs [

@@ -1,22 +1,22 @@
-// Cosimulation view of sar_ctrl
+// Cosimulation view of huscal_logic
 
 module huscal_cosim (
-    input  logic [31:0] inputs,
+    input  logic [28:0] inputs,
+    output logic [3:0]  outputs_4,
     output logic [24:0] outputs_3,
     output logic [24:0] outputs_2,
     output logic [24:0] outputs_1,
     output logic [24:0] outputs_0
 );
 
-  logic [99:0] outputs;
+  logic [103:0] outputs;
 
-  sar_ctrl control (
+  huscal_logic logic_top (
       .clk       (inputs[0]),
       .rst_n     (inputs[1]),
-      .meas      (inputs[2]),
-      .meas_sel  (inputs[5:3]),
-      .dout      (inputs[6]),
-      .cal_code  (inputs[31:7]),
+      .trim_mode (inputs[2]),
+      .dout      (inputs[3]),
+      .trim_in   (inputs[28:4]),
       .smp       (outputs[0]),
       .rst       (outputs[1]),
       .hold      (outputs[2]),
@@ -28,15 +28,13 @@ module huscal_cosim (
       .caln      (outputs[66:47]),
       .data      (outputs[76:67]),
       .dvalid    (outputs[77]),
-      .raw_a     (outputs[82:78]),
-      .raw_b     (outputs[87:83]),
-      .meas_diff (outputs[93:88]),
-      .meas_code (outputs[98:94]),
-      .meas_done (outputs[99])
+      .trim_out  (outputs[102:78]),
+      .trim_done (outputs[103])
   );
 
   // Split the output vector into words that the d_cosim shim can scan
   // The shim tests output bits with a 32-bit int mask, so a port wider than 32 bits does not build.
+  assign outputs_4 = outputs[103:100];
   assign outputs_3 = outputs[99:75];
   assign outputs_2 = outputs[74:50];
   assign outputs_1 = outputs[49:25];

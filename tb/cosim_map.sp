@@ -1,15 +1,13 @@
 * Bit map of the cosimulated logic
 
 .param vdd=1.2
-.include $ROOT/cells/huscal_ctrl.spice
+.include $ROOT/cells/huscal_logic.spice
 
 * Supply-level pins
+* TRIM_MODE rises at 4140 ns, and the sequencer holds the first role until edge 161 after reset.
 vclk CLK 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 vrst RST_N 0 pwl(0 0 100n 0 100.1n {vdd})
-vmeas MEAS 0 pwl(0 0 4140n 0 4140.1n {vdd})
-vsel2 MSEL2 0 {vdd}
-vsel1 MSEL1 0 0
-vsel0 MSEL0 0 0
+vmode TRIM_MODE 0 pwl(0 0 4140n 0 4140.1n {vdd})
 
 * Trim pins, C5 +3, C6 -5, C7 +9, C8 -12, C9 +15
 vt24 T24 0 0
@@ -41,28 +39,36 @@ vt0 T0 0 {vdd}
 * Ideal DAC of the P-side bits, in LSB
 bdac dac 0 v = (512*v(DP10) + 256*v(DP9) + 128*v(DP8) + 64*v(DP7) + 32*v(DP6) + 16*v(DP5) + 8*v(DP4) + 4*v(DP3) + 2*v(DP2) + 1*v(DP1)) / {vdd}
 
-* Signed code on the C9 cal arrays
-bcal9 cal9 0 v = (1*(v(CALP16) - v(CALN16)) + 2*(v(CALP17) - v(CALN17)) + 4*(v(CALP18) - v(CALN18)) + 8*(v(CALP19) - v(CALN19))) / {vdd}
+* Signed codes on every cal array, in cal LSB
+bcal cal 0 v = (1*(v(CALP0) - v(CALN0)) + 2*(v(CALP1) - v(CALN1)) + 4*(v(CALP2) - v(CALN2)) + 8*(v(CALP3) - v(CALN3)) + 1*(v(CALP4) - v(CALN4)) + 2*(v(CALP5) - v(CALN5)) + 4*(v(CALP6) - v(CALN6)) + 8*(v(CALP7) - v(CALN7)) + 1*(v(CALP8) - v(CALN8)) + 2*(v(CALP9) - v(CALN9)) + 4*(v(CALP10) - v(CALN10)) + 8*(v(CALP11) - v(CALN11)) + 1*(v(CALP12) - v(CALN12)) + 2*(v(CALP13) - v(CALN13)) + 4*(v(CALP14) - v(CALN14)) + 8*(v(CALP15) - v(CALN15)) + 1*(v(CALP16) - v(CALN16)) + 2*(v(CALP17) - v(CALN17)) + 4*(v(CALP18) - v(CALN18)) + 8*(v(CALP19) - v(CALN19))) / {vdd}
+
+* Capacitor that a trim role measures
+* Role A decides with the lower group high, which always holds DP0, and role B with the measured capacitor alone.
+bmeasured measured 0 v = v(DP0) > {vdd/2} ? (v(DP6) + v(DP7) + v(DP8) + v(DP9) + v(DP10)) / {vdd} : (v(DP7) + 2*v(DP8) + 3*v(DP9) + 4*v(DP10)) / {vdd}
 
 * Comparator stand-in
-* Conversions compare the DAC with vcode; the C9 measurement nulls at +5.5 cal LSB falling and -3.5 rising;
-* force_high and force_low override it for one frame each.
-* The nulls sit on half steps, so no trial meets a tie, and the role floors are +5 and -4.
-vcode code 0 pwl(0 700.5 1140n 700.5 1140.1n 345.5)
+* Conversions compare the DAC with vcode, and force_high and force_low override it for one frame each. While TRIM_MODE
+* is high and TRIM_DONE low, role A sees ra and role B rb of the measured capacitor, less the codes on every cal array.
+* Role A's values include the codes found below, which its lower group carries. Every pair then gives raw results whose
+* difference is twice the capacitor's code on the trim pins, and the residues sit on half steps, so no trial meets a tie.
+vcode code 0 pwl(0 700.5 1140n 700.5 1140.1n 345.5 4140n 345.5 4140.1n 123.5)
 vhigh force_high 0 pwl(0 0 2140n 0 2140.1n 1 3140n 1 3140.1n 0)
 vlow force_low 0 pwl(0 0 3140n 0 3140.1n 1 4140n 1 4140.1n 0)
-bresidue residue 0 v = v(MEAS) > {vdd/2} ? (v(DP10) > {vdd/2} ? -3.5 : 5.5) - v(cal9) : v(code) - v(dac)
+bra ra 0 v = v(measured) < 0.5 ? -2.5 : v(measured) < 1.5 ? 8.5 : v(measured) < 2.5 ? -10.5 : v(measured) < 3.5 ? 19.5 : -19.5
+brb rb 0 v = v(measured) < 0.5 ? 3.5 : v(measured) < 1.5 ? -4.5 : v(measured) < 2.5 ? 9.5 : v(measured) < 3.5 ? -11.5 : 15.5
+btrimming trimming 0 v = (v(TRIM_MODE) > {vdd/2} && v(TDONE) < {vdd/2}) ? 1 : 0
+bresidue residue 0 v = v(trimming) > 0.5 ? (v(DP0) > {vdd/2} ? v(ra) : v(rb)) - v(cal) : v(code) - v(dac)
 bdout DOUT 0 v = v(force_high) > 0.5 ? {vdd} : v(force_low) > 0.5 ? 0 : {vdd/2} * (1 + tanh(20 * v(residue)))
 
 xlogic
-+ CLK RST_N MEAS MSEL2 MSEL1 MSEL0 DOUT T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6
-+ T5 T4 T3 T2 T1 T0 SMP RST HOLD PRE CLKC DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN10 DN9 DN8 DN7 DN6 DN5
-+ DN4 DN3 DN2 DN1 DN0 CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7
-+ CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0 CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11
-+ CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
-+ DATA2 DATA1 DATA0 DVALID RA4 RA3 RA2 RA1 RA0 RB4 RB3 RB2 RB1 RB0 MD5 MD4 MD3 MD2 MD1 MD0 MC4 MC3 MC2 MC1 MC0
-+ MDONE
-+ huscal_ctrl
++ CLK RST_N TRIM_MODE T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
++ DOUT SMP RST HOLD PRE CLKC DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1
++ DN0 CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4
++ CALP3 CALP2 CALP1 CALP0 CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7
++ CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DVALID
++ TO24 TO23 TO22 TO21 TO20 TO19 TO18 TO17 TO16 TO15 TO14 TO13 TO12 TO11 TO10 TO9 TO8 TO7 TO6 TO5 TO4 TO3 TO2 TO1
++ TO0 TDONE
++ huscal_logic
 
 * Words
 bdata_word data_word 0 v = (1*v(DATA0) + 2*v(DATA1) + 4*v(DATA2) + 8*v(DATA3) + 16*v(DATA4) + 32*v(DATA5) + 64*v(DATA6) + 128*v(DATA7) + 256*v(DATA8) + 512*v(DATA9)) / {vdd}
@@ -70,14 +76,16 @@ bdp_word dp_word 0 v = (1*v(DP0) + 2*v(DP1) + 4*v(DP2) + 8*v(DP3) + 16*v(DP4) + 
 bdn_word dn_word 0 v = (1*v(DN0) + 2*v(DN1) + 4*v(DN2) + 8*v(DN3) + 16*v(DN4) + 32*v(DN5) + 64*v(DN6) + 128*v(DN7) + 256*v(DN8) + 512*v(DN9) + 1024*v(DN10)) / {vdd}
 bcalp_word calp_word 0 v = (1*v(CALP0) + 2*v(CALP1) + 4*v(CALP2) + 8*v(CALP3) + 16*v(CALP4) + 32*v(CALP5) + 64*v(CALP6) + 128*v(CALP7) + 256*v(CALP8) + 512*v(CALP9) + 1024*v(CALP10) + 2048*v(CALP11) + 4096*v(CALP12) + 8192*v(CALP13) + 16384*v(CALP14) + 32768*v(CALP15) + 65536*v(CALP16) + 131072*v(CALP17) + 262144*v(CALP18) + 524288*v(CALP19)) / {vdd}
 bcaln_word caln_word 0 v = (1*v(CALN0) + 2*v(CALN1) + 4*v(CALN2) + 8*v(CALN3) + 16*v(CALN4) + 32*v(CALN5) + 64*v(CALN6) + 128*v(CALN7) + 256*v(CALN8) + 512*v(CALN9) + 1024*v(CALN10) + 2048*v(CALN11) + 4096*v(CALN12) + 8192*v(CALN13) + 16384*v(CALN14) + 32768*v(CALN15) + 65536*v(CALN16) + 131072*v(CALN17) + 262144*v(CALN18) + 524288*v(CALN19)) / {vdd}
-braw_a_word raw_a_word 0 v = (1*v(RA0) + 2*v(RA1) + 4*v(RA2) + 8*v(RA3) + 16*v(RA4)) / {vdd}
-braw_b_word raw_b_word 0 v = (1*v(RB0) + 2*v(RB1) + 4*v(RB2) + 8*v(RB3) + 16*v(RB4)) / {vdd}
-bdiff_word diff_word 0 v = (1*v(MD0) + 2*v(MD1) + 4*v(MD2) + 8*v(MD3) + 16*v(MD4) + 32*v(MD5)) / {vdd}
-bcode_word code_word 0 v = (1*v(MC0) + 2*v(MC1) + 4*v(MC2) + 8*v(MC3) + 16*v(MC4)) / {vdd}
+btrim_high trim_high 0 v = (v(TO0) + v(TO1) + v(TO2) + v(TO3) + v(TO4) + v(TO5) + v(TO6) + v(TO7) + v(TO8) + v(TO9) + v(TO10) + v(TO11) + v(TO12) + v(TO13) + v(TO14) + v(TO15) + v(TO16) + v(TO17) + v(TO18) + v(TO19) + v(TO20) + v(TO21) + v(TO22) + v(TO23) + v(TO24)) / {vdd}
+btrim_c5 trim_c5 0 v = (1*v(TO0) + 2*v(TO1) + 4*v(TO2) + 8*v(TO3) + 16*v(TO4)) / {vdd}
+btrim_c6 trim_c6 0 v = (1*v(TO5) + 2*v(TO6) + 4*v(TO7) + 8*v(TO8) + 16*v(TO9)) / {vdd}
+btrim_c7 trim_c7 0 v = (1*v(TO10) + 2*v(TO11) + 4*v(TO12) + 8*v(TO13) + 16*v(TO14)) / {vdd}
+btrim_c8 trim_c8 0 v = (1*v(TO15) + 2*v(TO16) + 4*v(TO17) + 8*v(TO18) + 16*v(TO19)) / {vdd}
+btrim_c9 trim_c9 0 v = (1*v(TO20) + 2*v(TO21) + 4*v(TO22) + 8*v(TO23) + 16*v(TO24)) / {vdd}
 bcontrol_word control_word 0 v = (v(SMP) + 2*v(RST) + 4*v(HOLD) + 8*v(PRE) + 16*v(CLKC)) / {vdd}
 
 .control
-tran 100p 7400n
+tran 0.5n 263.6u
 meas tran data_700 find v(data_word) at=1110n
 meas tran dvalid_cycle15 find v(DVALID) at=1110n
 meas tran dp_700 find v(dp_word) at=1046n
@@ -94,14 +102,22 @@ meas tran calp_345 find v(calp_word) at=2046n
 meas tran caln_345 find v(caln_word) at=2046n
 meas tran data_high find v(data_word) at=3110n
 meas tran data_low find v(data_word) at=4110n
-meas tran raw_a find v(raw_a_word) at=7237.5n
-meas tran raw_b find v(raw_b_word) at=7237.5n
-meas tran meas_diff find v(diff_word) at=7237.5n
-meas tran meas_code find v(code_word) at=7237.5n
-meas tran meas_done find v(MDONE) at=7237.5n
+meas tran trim_high_running find v(trim_high) at=40u
+meas tran trim_done_running find v(TDONE) at=40u
+meas tran trim_done_at when v(TDONE)=0.6 rise=1
+let trim_done_us = trim_done_at * 1e6
+print trim_done_us
+meas tran trim_c5 find v(trim_c5) at=263.5u
+meas tran trim_c6 find v(trim_c6) at=263.5u
+meas tran trim_c7 find v(trim_c7) at=263.5u
+meas tran trim_c8 find v(trim_c8) at=263.5u
+meas tran trim_c9 find v(trim_c9) at=263.5u
+meas tran trim_done_end find v(TDONE) at=263.5u
+meas tran data_after_trim find v(data_word) at=263.5u
 meas tran clock_to_dvalid trig v(CLK) val=0.6 rise=18 targ v(DVALID) val=0.6 rise=1
 let clock_to_dvalid_ns = clock_to_dvalid * 1e9
 print clock_to_dvalid_ns
+
 quit
 .endc
 

@@ -19,12 +19,27 @@ record() {
     fi
 }
 
+# Compile one bench around the logic top and the array model
+compile_logic_bench() {
+    local name="$1"
+    local log="$BUILD/$name.compile.log"
+    if ! iverilog -g2012 -Wall -Wno-timescale -I "$ROOT/tb" -s "$name" -o "$BUILD/$name.vvp" \
+        "$ROOT/tb/array_model.sv" "$ROOT/rtl/sar_ctrl.sv" "$ROOT/rtl/trim_seq.sv" "$ROOT/rtl/huscal_logic.sv" \
+        "$ROOT/tb/$name.sv" > "$log" 2>&1; then
+        grep -v 'sorry: constant selects' "$log" >&2
+        echo "compile of $name failed" >&2
+        return 1
+    fi
+    grep -v 'sorry: constant selects' "$log" | grep -v '^\s*$' >&2 || true
+    return 0
+}
+
 # Run one Icarus bench and count its cases
 run_bench() {
-    local name="$1"
+    local name="$1" compile="${2:-compile_bench}"
     local log="$BUILD/$name.log"
     echo "== $name"
-    if ! compile_bench "$name"; then
+    if ! "$compile" "$name"; then
         record "$name (compile)" fail
         return
     fi
@@ -61,6 +76,7 @@ run_bench() {
 run_bench conversion_tb
 run_bench drive_rule_tb
 run_bench measure_tb
+run_bench trim_tb compile_logic_bench
 
 # Reset test
 echo "== reset_test"
@@ -78,10 +94,10 @@ fi
 
 # Synthesis
 echo "== synthesis"
-if (cd "$ROOT" && yosys -q -l "$BUILD/synth.log" -p "read_slang rtl/sar_ctrl.sv; synth -top sar_ctrl; stat" > /dev/null 2>&1); then
+if (cd "$ROOT" && yosys -q -l "$BUILD/synth.log" -p "read_slang rtl/sar_ctrl.sv rtl/trim_seq.sv rtl/huscal_logic.sv --top huscal_logic; synth -top huscal_logic; stat" > /dev/null 2>&1); then
     cells=$(sed -n '/^3\. Printing statistics/,$p' "$BUILD/synth.log" | grep -E '^\s+[0-9]+ cells$' | awk '{ print $1 }')
     latches=$(sed -n '/^3\. Printing statistics/,$p' "$BUILD/synth.log" | grep -ciE '\$_(S?R?DLATCH|DLATCH)' || true)
-    echo "  sar_ctrl: ${cells:-no} cells, $latches latch types"
+    echo "  huscal_logic: ${cells:-no} cells, $latches latch types"
     if [ -n "$cells" ] && [ "$latches" -eq 0 ]; then
         record synthesis pass
     else
@@ -92,7 +108,17 @@ else
     record "synthesis (run)" fail
 fi
 
-# Cosimulation library and its bit map
+# Lint
+echo "== lint"
+if (cd "$ROOT" && verilator --lint-only -Wall --top-module huscal_logic rtl/sar_ctrl.sv rtl/trim_seq.sv rtl/huscal_logic.sv > "$BUILD/lint.log" 2>&1); then
+    echo "  verilator: no warnings"
+    record lint pass
+else
+    cat "$BUILD/lint.log"
+    record lint fail
+fi
+
+# Cosimulation libraries and their bit map
 echo "== cosim build"
 if bash "$ROOT/rtl/build_cosim.sh"; then
     record cosim_build pass

@@ -1,0 +1,94 @@
+// Logic of the huscal macro
+
+module huscal_logic #(
+    parameter int PAIRS        = 16,
+    parameter int START_CYCLES = 160
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        trim_mode,
+    input  logic [24:0] trim_in,
+    input  logic        dout,
+    output logic        smp,
+    output logic        rst,
+    output logic        hold,
+    output logic        pre,
+    output logic        clkc,
+    output logic [10:0] dp,
+    output logic [10:0] dn,
+    output logic [19:0] calp,
+    output logic [19:0] caln,
+    output logic [9:0]  data,
+    output logic        dvalid,
+    output logic [24:0] trim_out,
+    output logic        trim_done
+);
+
+  logic        meas;
+  logic [2:0]  meas_sel;
+  logic        meas_done;
+  logic [5:0]  meas_diff;
+  logic [24:0] trim_code;
+  logic [24:0] frame_code;
+  logic [24:0] cal_code;
+
+  // Register TRIM_IN as each frame starts
+  // sar_ctrl holds PRE high in cycle 15 alone, so the codes change at edge 0. Every cal output stays low from edge 15
+  // until the MSB trial at edge 4, so a conversion never sees the codes change.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      frame_code <= 25'd0;
+    else if (pre)
+      frame_code <= trim_in;
+  end
+
+  // Measure with the sequencer's codes, convert with TRIM_IN
+  assign cal_code = meas ? trim_code : frame_code;
+
+  // Frame, SAR register and measurement engine
+  // The engine's single-pair results are left open, since the sequencer combines the differences itself.
+  /* verilator lint_off PINCONNECTEMPTY */
+  sar_ctrl control (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .meas      (meas),
+      .meas_sel  (meas_sel),
+      .dout      (dout),
+      .cal_code  (cal_code),
+      .smp       (smp),
+      .rst       (rst),
+      .hold      (hold),
+      .pre       (pre),
+      .clkc      (clkc),
+      .dp        (dp),
+      .dn        (dn),
+      .calp      (calp),
+      .caln      (caln),
+      .data      (data),
+      .dvalid    (dvalid),
+      .raw_a     (),
+      .raw_b     (),
+      .meas_diff (meas_diff),
+      .meas_code (),
+      .meas_done (meas_done)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  // Trim walk from C5 up to C9
+  trim_seq #(
+      .PAIRS        (PAIRS),
+      .START_CYCLES (START_CYCLES)
+  ) sequencer (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .trim_mode (trim_mode),
+      .meas_done (meas_done),
+      .meas_diff (meas_diff),
+      .meas      (meas),
+      .meas_sel  (meas_sel),
+      .cal_code  (trim_code),
+      .trim_out  (trim_out),
+      .trim_done (trim_done)
+  );
+
+endmodule

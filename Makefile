@@ -5,16 +5,17 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings mismatch-corners converter-offset signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings mismatch-corners converter-offset flow signoff clean
 
 all: cosim layout
 
 # Logic for cosimulation
-# Built again only when the RTL changes, so that a second make target never rebuilds the library under a running
-# simulation.
-COSIM_LIB = build/cosim/huscal_cosim.so
-cosim: $(COSIM_LIB)
-$(COSIM_LIB): $(wildcard rtl/*.sv rtl/*.v) rtl/build_cosim.sh
+# Built again only when the RTL changes, so that a second make target never rebuilds a library under a running
+# simulation. One run of the script builds both libraries, the logic top for the macro and sar_ctrl alone for the MSB
+# trim bench, so they form one grouped target.
+COSIM_LIBS = build/cosim/huscal_cosim.so build/cosim/sar_ctrl_cosim.so
+cosim: $(COSIM_LIBS)
+$(COSIM_LIBS) &: $(wildcard rtl/*.sv rtl/*.v) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
 # Drawn core
@@ -50,6 +51,10 @@ mismatch-corners: cosim layout
 # The converter with 2 mV forced on the comparator, outside CI
 converter-offset: cosim layout
 	$(SIGNOFF) sim benches/offset.toml converter_offset --corner $(CORNER) --samples 0 -j 1 --out build/converter-offset
+
+# Logic through the OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Whole sign-off
 signoff: cosim layout

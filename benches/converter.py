@@ -2,7 +2,9 @@
 
 import argparse
 
+import blocks
 import measure
+import model_sim
 import simulate
 from simulate import PERIOD, bus
 
@@ -66,21 +68,28 @@ def deck(where, steps, offset_mv):
         "VMODE tmode 0 0", "",
         "XDUT vdd 0 vref inp inn clk rst_n tmode",
         f"+ {bus('trim', TRIM_PINS - 1)}",
-        f"+ {bus('data', 9)} dvalid {macro}", "",
+        f"+ {bus('data', 9)} dvalid",
+        f"+ {bus('trim_out', TRIM_PINS - 1)} trim_done {macro}", "",
         ".end", ""])
 
 
 def trim(where, session):
-    """Codes of C5 to C9 from this sample's capacitances, applied to the trim pins."""
-    capacitors = simulate.array_capacitors(where, session, f"{CORE}.xarray")
-    weights = measure.array_weights(capacitors)
-    main, cal_p, cal_n = measure.lsb_weights(weights)
-    walk = measure.trim_walk(main, cal_p, cal_n)
-    word = 0
-    for cap, code in enumerate(walk["codes"]):
-        word |= measure.trim_bits(code) << (5 * cap)
+    """Codes of C5 to C9 that trim_seq finds on the model of this sample's array at 27 C and 1.2 V, applied to the
+    trim pins.
+
+    The array's capacitances are read from the running circuit, so the model holds this sample's mismatch; its
+    other parameters come from block runs at this corner's process, moved to 27 C and 1.2 V."""
+    capacitors = simulate.array_capacitors(where, session, f"{CORE}.xarray", kinds=True)
+    array = blocks.array_parameters(capacitors)
+    corner = blocks.circuit(where)
+    corner.pop("vcm_tau")
+    trim_parameters = blocks.trim_circuit(where, corner)
+    trim_parameters.pop("vcm_tau", None)
+    program = model_sim.compile(where["dir"] / "model_build")
+    found = model_sim.run(program, where["dir"] / "model_trim", {**trim_parameters, **array, "seed": 1}, ["trim"])
+    word = found["trim_out"]
     session.command([f"alter vtrim{pin} dc = {where['vdd'] if word >> pin & 1 else 0}" for pin in range(TRIM_PINS)])
-    return walk, main, cal_p, cal_n
+    return word, {**corner, **array}, program
 
 
 def measurements(frames):
@@ -99,8 +108,10 @@ def measurements(frames):
         lines += [f"meas tran xcm_{frame}_{cycle} find xcm at={edge(base + cycle) + PERIOD / 2 - BEFORE_DECISION:.6e}"
                   for cycle in range(4, 14)]
     start, end = edge(FRAME * WARMUP), edge(FRAME * frames)
+    # Read power, write X for the datasheet's waveform plot, and find the stress on every switch
     lines += [f"meas tran supply_current avg i(vdds) from={start:.6e} to={end:.6e}",
               f"meas tran reference_current avg i(vrefs) from={start:.6e} to={end:.6e}",
+              "wrdata x_difference.txt xdiff",
               *[f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in stress_pairs()],
               *[f"print stress_{name}" for name, _, _ in stress_pairs()]]
     return lines
@@ -139,7 +150,7 @@ def main():
     session = simulate.Session(where, "converter", deck(where, steps, arguments.offset_mv))
     if arguments.offset_mv:
         print(f"note: comparator input device XMIP shifted by {arguments.offset_mv:g} mV")
-    walk, main_lsb, cal_p, cal_n = trim(where, session)
+    word, parameters, program = trim(where, session)
     saved = sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})
     session.command([f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
                      f"save v({CORE}.xp) v({CORE}.xn) " + " ".join(saved),
@@ -156,11 +167,16 @@ def main():
     pattern = range(WARMUP, frames)
 
     # Trim
-    print(f"note: trim codes C5 to C9 {walk['codes']}, computed from this run's capacitances")
+    main_lsb, cal_p, cal_n = measure.lsb_weights(blocks.weights_of(parameters))
+    walk = measure.trim_walk(main_lsb, cal_p, cal_n)
+    codes_found = measure.word_codes(word)
+    print(f"note: trim codes C5 to C9 {codes_found}, found by trim_seq on the model of this run's array at 27 C and "
+          f"1.2 V; computed from its capacitances {walk['codes']}")
     print("note: untrimmed errors C5 to C9 against their lower sums "
           + " ".join(f"{error:+.3f}" for error in walk["untrimmed"]) + " LSB")
     print(f"note: cal step of C9's P array {cal_p[4][0]:.4f} LSB, bottom group {sum(main_lsb[:6]):.4f} LSB")
     print(f"msb_untrimmed_lsb = {walk['untrimmed'][-1]:.4f}")
+    print(f"trim_code_gap = {max(abs(a - b) for a, b in zip(codes_found, walk['codes']))}")
 
     # Start-up
     first = start_up(codes)
@@ -189,6 +205,23 @@ def main():
     summary = measure.residue_summary(levels, errors, where["vref"])
     for name in ("residue_offset_lsb", "residue_error_lsb", "residue_gain_lsb", "residue_inl_lsb"):
         print(f"{name} = {summary[name]:.4f}")
+
+    # Model on the same pattern
+    # Both offsets are taken off the residues, since the model's comparator holds the corner's nominal offset and the
+    # residue error compares each conversion with what its own code calls for.
+    model = model_sim.run(program, where["dir"] / "model_pattern", {**parameters, "seed": 1},
+                          [f"trim_in {word}", *[f"convert {level:.6f}" for level in levels]])
+    model_codes = [code for code, _ in model["codes"]]
+    model_residues = [residue for _, residue in model["codes"]]
+    transistor_codes = [codes[frame] for frame in pattern]
+    model_summary = measure.residue_summary(levels, model_residues, where["vref"])
+    for level, code, residue in zip(levels, model_codes, model_residues):
+        print(f"note: model at {level * 1e3:+.2f} mV: code {code}, residue error {residue:+.3f} LSB")
+    print(f"note: model residue offset {model_summary['residue_offset_lsb']:+.3f} LSB, gain "
+          f"{model_summary['residue_gain_lsb']:+.3f} LSB over the span")
+    print(f"model_gap_lsb = {max(abs(a - b) for a, b in zip(transistor_codes, model_codes))}")
+    gaps = measure.residue_gaps(errors, model_residues)
+    print(f"model_residue_gap_lsb = {max(abs(gap) for gap in gaps):.4f}")
 
     # Power and stress
     power = measure.power_uw([(where["vdd"], -found["supply_current"]), (where["vref"], -found["reference_current"])])

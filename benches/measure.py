@@ -205,6 +205,13 @@ def trim_walk(main, cal_p, cal_n):
     return {"codes": codes, "untrimmed": untrimmed, "remainders": remainders, "trimmed": trimmed}
 
 
+def word_codes(word):
+    """Signed codes of C5 to C9 from a 25-bit trim word."""
+    if not isinstance(word, int) or not 0 <= word < 1 << (5 * len(TRIMMED)):
+        raise MeasureError(f"not a trim word: {word!r}")
+    return [sign_magnitude(word >> (5 * cap) & 31) for cap in range(len(TRIMMED))]
+
+
 def trim_bits(code):
     """Sign-magnitude bits of a code, sign on top, as TRIM_IN carries them."""
     if not isinstance(code, int) or abs(code) > LIMIT:
@@ -262,3 +269,16 @@ def residue_summary(levels, errors, vref=1.0):
             "residue_gain_lsb": slope * 2 * vref,
             "residue_inl_lsb": max(abs(error - fit) for error, fit in zip(errors, line))}
 
+
+def residue_gaps(first, second):
+    """Level by level difference of two sets of residue errors, each taken about its own mean.
+
+    The means are offsets, which each converter reports on its own; what is left compares the shape."""
+    if len(first) != len(second) or len(first) < 2:
+        raise MeasureError(f"need two matching sets of residues, got {len(first)} and {len(second)}")
+    for value in (*first, *second):
+        if not isinstance(value, (int, float)) or value != value:
+            raise MeasureError(f"not a number: {value!r}")
+    first_mean = sum(first) / len(first)
+    second_mean = sum(second) / len(second)
+    return [(a - first_mean) - (b - second_mean) for a, b in zip(first, second)]

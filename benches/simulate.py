@@ -10,7 +10,7 @@ import measure
 import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-COSIM = ROOT / "build" / "cosim" / "huscal_cosim.so"
+COSIM = (ROOT / "build" / "cosim" / "huscal_cosim.so", ROOT / "build" / "cosim" / "sar_ctrl_cosim.so")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|undefined parameter|could not find|no such", re.I | re.M)
 
@@ -45,14 +45,18 @@ def corner():
 
 
 def includes(where):
-    """Lines that load the corner's models, the listed cells, and the top-level wiring with its logic."""
-    if not COSIM.exists():
-        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing: run make cosim first")
-    control = (ROOT / "cells" / "huscal_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
-    local = where["dir"] / "huscal_ctrl.spice"
-    local.write_text(control)
-    return [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"',
-            f'.include "{ROOT / "cells" / "huscal.spice"}"', f'.include "{local}"']
+    """Lines that load the corner's models, the listed cells, and the top-level wiring with its logic: the logic top
+    that the macro holds, and sar_ctrl alone, whose engine the MSB trim bench drives."""
+    for library in COSIM:
+        if not library.exists():
+            raise BenchError(f"{library.relative_to(ROOT)} is missing: run make cosim first")
+    lines = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"',
+             f'.include "{ROOT / "cells" / "huscal.spice"}"']
+    for cell in ("huscal_logic", "huscal_ctrl"):
+        local = where["dir"] / f"{cell}.spice"
+        local.write_text((ROOT / "cells" / f"{cell}.spice").read_text().replace("$ROOT", str(ROOT)))
+        lines.append(f'.include "{local}"')
+    return lines
 
 
 def offset_variant(offset_mv):
@@ -197,8 +201,9 @@ class Session:
 CAPACITANCE = re.compile(r"^@(\S+)\[capacitance\]\s*=\s*([-+]?\d\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def array_capacitors(where, session, path):
-    """huscal_array's capacitors as this sample drew them, as (net, net, farads) in the array's own net names.
+def array_capacitors(where, session, path, kinds=False):
+    """huscal_array's capacitors as this sample drew them, as (net, net, farads) in the array's own net names, with
+    a fourth entry that is true for a kit capacitor when kinds is set.
 
     The units' values come from the running circuit, with their mismatch; the wiring capacitors of an
     extracted array keep the values of the netlist."""
@@ -215,5 +220,8 @@ def array_capacitors(where, session, path):
     if missing:
         raise BenchError(f"ngspice gave no capacitance for {len(missing)} units, the first {missing[0]}")
     progress(f"read {len(units)} unit capacitances and {len(capacitors) - len(units)} wiring capacitors")
+    if kinds:
+        return [(first, second, found[name.lower()] if kind == netlist.KIT_CAPACITOR else farads,
+                 kind == netlist.KIT_CAPACITOR) for name, first, second, kind, farads in capacitors]
     return [(first, second, found[name.lower()] if kind == netlist.KIT_CAPACITOR else farads)
             for name, first, second, kind, farads in capacitors]

@@ -117,3 +117,28 @@ def test_values_reads_last_and_rejects_missing():
         measure.values(text, ["power"])
     with pytest.raises(measure.MeasureError):
         measure.values("code = failed\n", ["code"])
+
+
+def test_residue_gaps_known_answer():
+    # Equal shapes on different offsets give no gap; a tilt shows at the ends
+    assert measure.residue_gaps([0.1, 0.3, 0.2], [1.1, 1.3, 1.2]) == pytest.approx([0.0, 0.0, 0.0])
+    assert measure.residue_gaps([-0.2, 0.0, 0.2], [0.0, 0.0, 0.0]) == pytest.approx([-0.2, 0.0, 0.2])
+
+
+def test_residue_gaps_sign_in_both_orders():
+    assert measure.residue_gaps([0.0, 0.4], [0.0, 0.0]) == pytest.approx([-0.2, 0.2])
+    assert measure.residue_gaps([0.0, 0.0], [0.0, 0.4]) == pytest.approx([0.2, -0.2])
+
+
+def test_residue_gaps_reject_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_gaps([0.1, 0.2], [0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.residue_gaps([0.1, float("nan")], [0.1, 0.2])
+
+
+def test_word_codes_sign_magnitude():
+    word = measure.trim_bits(3) | measure.trim_bits(-5) << 5 | measure.trim_bits(-15) << 20
+    assert measure.word_codes(word) == [3, -5, 0, 0, -15]
+    with pytest.raises(measure.MeasureError):
+        measure.word_codes(1 << 25)

@@ -11,7 +11,7 @@ import simulate
 from simulate import ROOT
 
 # The model comes first, so the logic after it takes its timescale
-SOURCES = ("model/huscal_model.sv", "rtl/sar_ctrl.sv", "rtl/trim_seq.sv", "rtl/huscal_logic.sv", "tb/model_run.sv")
+SOURCES = ("model/huscal_text.sv", "model/huscal_model.sv", "rtl/sar_ctrl.sv", "rtl/trim_seq.sv", "rtl/huscal_logic.sv", "tb/model_run.sv")
 PROGRAM = "model_run.vvp"
 NAME = re.compile(r"^[a-z_]+(\[\d+\])?$")
 WORD_LIMIT = 1 << 25

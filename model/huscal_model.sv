@@ -180,7 +180,6 @@ module huscal_model (
     string line;
     string name;
     string text;
-    string extra;
     real   value;
     bit    valid;
 
@@ -201,8 +200,10 @@ module huscal_model (
           break;
         end
       name = "";
-      fields = $sscanf(line, "%s %s %s", name, text, extra);
-      if (fields <= 0 || name == "") continue;
+      fields = huscal_text::word_count(line);
+      if (fields == 0) continue;
+      name = huscal_text::word(line, 0);
+      text = huscal_text::word(line, 1);
       if (fields != 2) $fatal(1, "model parameters: %s line %0d is not 'name value': %s", path, line_number, line);
 
       // Match the name and take the value

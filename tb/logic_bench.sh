@@ -6,7 +6,7 @@ set -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 WORK="${SIGNOFF_DIR:-$ROOT/build/logic_bench}"
-SOURCES=(model/huscal_model.sv rtl/sar_ctrl.sv rtl/trim_seq.sv rtl/huscal_logic.sv tb/logic_bench.sv)
+SOURCES=(model/huscal_text.sv model/huscal_model.sv rtl/sar_ctrl.sv rtl/trim_seq.sv rtl/huscal_logic.sv tb/logic_bench.sv)
 
 fail() {
     echo "logic_bench: $1" >&2

@@ -182,7 +182,7 @@ module model_run;
 
   // Run the job
   string  params_path, job_path, out_path;
-  string  line, command, first_field, second_field, third_field, extra;
+  string  line, command, first_field, second_field, third_field;
   int     job_file;
   int     fields;
   int     line_number = 0;
@@ -215,8 +215,12 @@ module model_run;
       if ($fgets(line, job_file) == 0) break;
       line_number++;
       command = "";
-      fields = $sscanf(line, "%s %s %s %s %s", command, first_field, second_field, third_field, extra);
-      if (fields <= 0 || command == "") continue;
+      fields = huscal_text::word_count(line);
+      if (fields == 0) continue;
+      command = huscal_text::word(line, 0);
+      first_field = huscal_text::word(line, 1);
+      second_field = huscal_text::word(line, 2);
+      third_field = huscal_text::word(line, 3);
       $display("job line %0d: %s at cycle %0d", line_number, command, cycles);
 
       // Read the numbers that the command takes

@@ -140,7 +140,8 @@ def probe(tmp_path, parameters, steps):
     bench = tmp_path / "model_probe.sv"
     bench.write_text(PROBE.replace("STEPS", "\n    ".join(steps)))
     program = tmp_path / "model_probe.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_model.sv"), str(bench)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_text.sv"),
+                    str(ROOT / "model" / "huscal_model.sv"), str(bench)],
                    check=True, capture_output=True, text=True)
     model_sim.write_parameters(tmp_path / "probe.params", parameters)
     done = subprocess.run(["vvp", "-n", str(program), f"+params={tmp_path / 'probe.params'}"],
@@ -265,7 +266,8 @@ def test_model_refuses_bad_parameter_files(tmp_path, change):
     bench = tmp_path / "model_probe.sv"
     bench.write_text(PROBE.replace("STEPS", "#1;"))
     program = tmp_path / "model_probe.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_model.sv"), str(bench)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_text.sv"),
+                    str(ROOT / "model" / "huscal_model.sv"), str(bench)],
                    check=True, capture_output=True)
     path.write_text("# comment line\n" + "\n".join(lines) + "\n")
     done = subprocess.run(["vvp", "-n", str(program), f"+params={path}"], capture_output=True, text=True)
@@ -280,7 +282,8 @@ def test_comments_and_blank_lines_are_taken(tmp_path):
     bench = tmp_path / "model_probe.sv"
     bench.write_text(PROBE.replace("STEPS", "#1 show(\"start\");"))
     program = tmp_path / "model_probe.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_model.sv"), str(bench)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "huscal_text.sv"),
+                    str(ROOT / "model" / "huscal_model.sv"), str(bench)],
                    check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(program), f"+params={path}"], capture_output=True, text=True)
     assert done.returncode == 0 and "probe done" in done.stdout

@@ -565,3 +565,43 @@ signoff/huscal.toml: SIGNOFF OPEN, spec 890 s, 17 of 24 items passed, and the 7 
 signoff/pending (model_agreement, sndr_trimmed, logic_bench, the three flow rows and residue_error_mismatch). The
 longest bench was the converter at ss_cold, about 823 s from the first to the last file written in its run folder
 (tt 805 s, its two samples 784 and 794 s, ff_hot 759 s); msb_offset took 517 s.
+
+## Budget of the trim remainders
+
+Each trimmed capacitor is left with a remainder r of up to half a cal step, 0.122 LSB with the step of 0.243 LSB
+(cal_step at tt), and about 0.070 LSB rms when it falls evenly. How the remainders add up depends on the target that
+the sequencer gives each capacitor.
+
+Trimmed against the bare sum below it, every capacitor inherits the error of that sum, so C5's remainder reappears on
+C6, twice on C7 and so on. In the span (the sum of C0 to C9) the five remainders then weigh 16, 8, 4, 2 and 1 (C5 to
+C9), and at the MSB transition (C9 against the rest) the same. Carried into the next target, each remainder stays on
+its own capacitor (the error of Ci after the trim is -ri), so every remainder weighs 1 in both.
+
+| Target of each capacitor | Span error, rms | Span error, worst | Range at C9's transition, worst |
+|---|---|---|---|
+| bare sum below | 0.070 x sqrt(256 + 64 + 16 + 4 + 1) = 1.29 LSB | 31 x 0.122 = 3.77 LSB | 3.77 LSB |
+| sum below and the remainders carried (trim_seq) | 0.070 x sqrt(5) = 0.16 LSB | 5 x 0.122 = 0.61 LSB | 0.61 LSB |
+
+The carry buys the span with the transitions: C9's transition is left with its own remainder and the four below it,
+while without the carry it would hold its own alone. For the eight-level pattern, whose rows remove offset but not
+gain, the span matters more.
+
+A measuring error e (what the averaged pairs leave of noise and of the floors' quantization) is not known to the
+sequencer, so it cannot be carried. Each capacitor is measured against the trimmed sum below it, which already holds
+the errors made below, so C5's e reaches C9's code eightfold (C6 to C9: 4, 2, 1), as the remainders would without the
+carry. The transitions keep only their own e, and the span takes the weighted sum. The sequencer averages 16 pairs
+(PAIRS), and the comparator's noise of about 0.23 cal LSB rms at its inputs dithers the floors. On the nominal die of
+the converter at tt, ten noise seeds of the model's trim on that run's parameter file (a loop over model_sim.run in a scratch
+script, which the project does not keep) gave
+C9 codes from -1 to +1 against a computed 0, and C8 codes from -1 to +1, always together with C9. With the noise and
+kT/C switched off the codes still spread, since the nominal die's residues sit on the comparator's threshold. The run
+itself drew C9 -1: the transistors and the model then show the same step of 0.24 LSB in the residues at mid-scale
+(residue error +0.00 LSB below it, +0.21 to +0.25 LSB above; the model +0.24 to +0.29 LSB).
+
+An earlier count of 4 pairs left codes up to 2 cal LSB from the computed ones on 4 of 8 test dies with 0.1 mV of
+comparator noise; 16 pairs left every code within 1 on the same dies. A trim takes 3996 cycles (250 us) after the
+start wait.
+
+The sequencer waits 160 cycles (10 us) after reset before the first role. VCM's time constant at ss_cold, the slowest
+corner, is 0.317 us (the model bench's VCM block run, huscal_vcm alone with VDD stepped from 0 V, which prints
+vcm_tau_us), so the wait is over 30 time constants, and each role holds its preset for another 32 cycles.

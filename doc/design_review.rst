@@ -181,11 +181,30 @@ now covers it.
      - Row ``comp_offset_sigma`` on bench ``comp_offset``, which finds each sample's offset by bisection inside one
        run: sigma 0.929 mV over 30 fixed-seed samples at tt, within 1.42 mV.
    * - F7
-     - Found in this issue's runs. At ff_hot the residues show a gain of -0.54 LSB of span that grows toward full
-       scale (0.29 LSB worst after offset removal): the comparator's large input pair draws gate tunnelling current
-       from the higher top plate while CLKC is high (130 nA a device at 1.24 V, ff, 125 C, in the kit's model).
+     - Found in the converter's runs at the corners. At ff_hot the residues show a gain of -0.54 LSB of span that
+       grows toward full scale (0.29 LSB worst after offset removal): the comparator's large input pair draws gate
+       tunnelling current from the higher top plate while CLKC is high (130 nA a device at 1.24 V, ff, 125 C, in the
+       kit's model), and keeps part of the channel charge that it takes from X at each decision.
      - moderate, no row missed
      - Open: a shorter active phase of the preamplifier removed nearly all of it in a probe (-2.14 to -0.028 LSB over
-       ten cycles at 0.855 V apart); the model carries it until the comparator changes.
-     - Reported rows ``residue_error`` and ``residue_gain`` at every corner; the probes in the design notes.
+       ten cycles at 0.855 V apart). The model carries it: a block run measures the charge that each comparator
+       input keeps over one clock cycle at five levels of X, and the model takes it off X at each decision.
+     - Reported rows ``residue_error`` and ``residue_gain`` at every corner; row ``model_residue_agreement`` at
+       ff_hot (model and transistors 0.063 LSB apart, in the design notes); the probes in the design notes.
+   * - G1
+     - Whole-code agreement between the model and the transistors cannot see a model error under about 1.5 LSB,
+       since the pattern's inputs sit at code centres.
+     - serious
+     - The converter bench runs the model on the same pattern with the same trim codes and compares its residue
+       after the last bit with the transistors' residue error at every level, each set about its own mean.
+     - Row ``model_residue_agreement`` (at most 0.25 LSB) on ``converter.model_residue_gap_lsb`` at every corner,
+       beside ``model_agreement``.
+   * - G4
+     - A planted capacitor short in the schematic cannot move the model once the array is drawn, since the
+       converter and the model's block runs simulate the extracted array and signoff builds no GDS.
+     - moderate
+     - The slip is planted in the layout script: the 16 C9 units of the first column are wired to the C8 bus on
+       both sides, and the fault entry redraws the array with ``make layout`` before its row runs.
+     - Fault ``c9_column_on_c8`` (``tests/faults/c9_column_on_c8.patch``), which must fail ``sndr_trimmed`` on the
+       model bench.
 

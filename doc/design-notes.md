@@ -605,3 +605,64 @@ start wait.
 The sequencer waits 160 cycles (10 us) after reset before the first role. VCM's time constant at ss_cold, the slowest
 corner, is 0.317 us (the model bench's VCM block run, huscal_vcm alone with VDD stepped from 0 V, which prints
 vcm_tau_us), so the wait is over 30 time constants, and each role holds its preset for another 32 cycles.
+
+## Real-number model and its block runs
+
+Every run here simulates the blocks' schematics with huscal_array extracted from its layout; the model then runs in
+Icarus on the parameters that those runs give.
+
+The model (model/huscal_model.sv) takes its weights from the extracted array's capacitances, read in the same
+ngspice run as the circuit that it stands for, and every other parameter from short block runs at the same corner
+(benches/blocks.py): VCM and its time constant from huscal_vcm, the comparator's noise and offset from the
+comp_noise and comp_offset decks, its input capacitance, decision time and the charge that it keeps from X at each
+decision from a deck of its own, and the time constants of tracking and plate drive from huscal_boot and
+huscal_cdac_sw on the extracted array. The model bench draws each seed's unit deviations from the kit's matching
+(1% um over the square root of the unit's area, 0.873% a unit) and the comparator offset from a sigma that ten
+fixed-seed mismatch draws of the comparator give at the corner.
+
+| Block run (model bench at ss_cold) | ss_cold | 27 C, 1.2 V, ss process |
+|---|---|---|
+| VCM, time constant | 0.648 V, 0.317 us | 0.720 V |
+| comparator noise, decision time | 0.074 mV, 3.40 ns | 0.095 mV, 3.14 ns |
+| comparator input capacitance | 57.5 fF | 56.8 fF |
+| charge kept at X = VCM -0.4 to +0.4 V | 3.39 to 3.17 fC | 4.24 to 3.99 fC |
+| plate drive, tracking time constants | 1.23 ns, 3.89 ns | 1.40 ns, 3.78 ns |
+| offset sigma, ten draws | 0.781 mV | |
+
+The attenuation of X through the comparator's input capacitance is 0.981, and the attenuation that the converter
+reads at each MSB trial (0.90) holds the array's own CA and wiring besides.
+
+### Charge kept by the comparator
+
+The first block run for the comparator's load on X averaged the input current from 10 ns to 33 ns after CLKC rose
+and read 2.0 uA at tt, 15 times the gate current that the probes of the gate-current note found at ff_hot. The
+current was the input pair's channel charge flowing in while the long tail device pulls the pair's sources down (7.5
+uA at 15 ns, 0.18 uA at 38 ns), most of which flows back at reset. The run now integrates each input's current over a
+whole clock cycle, high for 31.25 ns as in the converter, at five levels of X about VCM, and the model takes the
+interpolated charge off each X as CLKC falls. At tt the charge is 2.8 fC and nearly flat; at ff_hot it is 1.1 fC at
+VCM - 0.4 V, 1.06 fC at VCM and 1.92 fC at VCM + 0.4 V, so the higher plate loses more, which is the gain of the
+residues at ff_hot.
+
+### Model against transistors
+
+`signoff sim signoff/huscal.toml converter --corner tt --samples 0 -j 1 --out build/dev/conv7_tt` and the same with
+`--corner ff_hot,ss_cold -j 2 --out build/dev/conv7_x`. Each run found its trim codes with trim_seq on the model of
+its own array at 27 C and 1.2 V (C9 -1 and the rest 0 at every corner; computed 0), applied them on the trim pins,
+and ran the pattern on transistors and then on the model.
+
+| Corner | model_gap_lsb | model_residue_gap_lsb | transistors: residue gain | model: residue gain |
+|---|---|---|---|---|
+| tt | 0 | 0.090 | +0.30 LSB | +0.44 LSB |
+| ss_cold | 0 | 0.100 | +0.36 LSB | +0.52 LSB |
+| ff_hot | 0 | 0.063 | -0.17 LSB | -0.09 LSB |
+
+The C9 code of -1 puts a step of one cal step (0.24 LSB) into both sets of residues at mid-scale, which the model
+follows within 0.05 LSB. At ff_hot both show the fall of the residues toward the top of the range that the kept
+charge makes.
+
+### A Verilator build of the model bench
+
+The model bench runs 100 seeds at each corner, and Icarus takes 4.6 s a seed (the trim and two sines of 1024
+conversions, 37,000 clock cycles), four fifths of it in the model. A Verilator build of the same sources (with
+--timing) ran the job in 0.04 s, but every code came out 0: the model's event scheme, one update a time step through
+a non-blocking toggle, does not run the same there. The bench stays on Icarus.

@@ -1,0 +1,145 @@
+# huscal datasheet
+
+huscal is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G2. It samples on the bottom plates of a
+binary capacitor DAC of 1024 unit capacitors a side and converts in 16 cycles of a 16 MHz clock, from one supply of
+1.08 V to 1.32 V between -40 C and 125 C, with a 1.0 V reference. Its five largest capacitors (C5 to C9) each carry a
+5-bit calibration array, which you set once in production with the built-in trim: the macro measures each of them
+against the sum of the capacitors below it, with its own comparator, and hands you 25 code bits to store and apply.
+
+The macro draws 43 uW at 1.2 V and 27 C (analog blocks and reference, logic excluded). Its drawn capacitor array
+measures 193.76 um by 140.96 um.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V, analog and logic |
+| VREF | input | 1.0 V reference; it charges the DAC plates, so drive it from a low impedance |
+| VINP, VINN | input | differential input, common mode 0.5 V, full scale +-VREF (2 V peak to peak) |
+| CLK | input | 16 MHz; every register takes the rising edge |
+| RST_N | input | asynchronous reset, active low; hold it low over at least two rising edges of CLK and release it away from a rising edge, since it has no synchroniser |
+| TRIM_MODE | input | high to run the trim; passes a two-flop synchroniser |
+| TRIM_IN[24:0] | input | cal codes used by every conversion, five bits a capacitor in sign-magnitude: [4:0] is C5 and [24:20] is C9, with the sign in the top bit of each field |
+| DATA[9:0] | output | offset-binary code of the last conversion |
+| DVALID | output | high for one cycle when DATA holds a new code |
+| TRIM_OUT[24:0] | output | the codes that the last complete trim found, in the format of TRIM_IN; 0 until a trim completes |
+| TRIM_DONE | output | high once a trim has completed, until reset or the next rising TRIM_MODE |
+
+## Conversion
+
+The output code is floor((VINP - VINN + VREF) x 512 / VREF), clamped to 0 and 1023, so one LSB is 1.953 mV. A
+conversion frame takes 16 cycles (1 us), and the frames follow each other with no gap. Cycles are numbered by the
+rising edge that starts them.
+
+```
+edge      15    0     1     2     3     4     5   ...  13    14    15    0
+CLK      _/‾\__/‾\__/‾\__/‾\__/‾\__/‾\__/‾\__ ... _/‾\__/‾\__/‾\__/‾\__/‾\_
+PRE      _/‾‾‾‾\_____________________________ ... ______________/‾‾‾‾\____   plates to VREF
+RST      _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________ ... ______________/‾‾‾‾‾‾‾‾‾   top plates to VCM
+SMP      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____ ... ________________________   tracking
+CLKC     ____________________________/‾\__/‾ ... \_/‾\_____________________   decisions, cycles 4 to 13
+DVALID   ____________________________________ ... ______________/‾‾‾‾\____
+DATA     ====================================  ... ==============X new code
+```
+
+The input is tracked in cycles 0 to 2 (187.5 ns) and sampled at rising edge 3, where the top-plate reset opens. From
+edge 4 the DAC places one trial a cycle, the comparator decides in the low phase of cycles 4 to 13, and the register
+takes each decision at the next rising edge. DATA and DVALID change at edge 15, about 0.3 ns after it, and DATA holds
+until the next edge 15. In cycle 15 every bottom plate is precharged to VREF, so no sampling switch sees more than
+1.36 V between its gate and a terminal.
+
+Your input source sees the bottom plates (about 2.2 pF a side) through the sampling switches while SMP is high. The
+converter's runs use 1 kohm a side; a full-scale step between two frames settles to 0.0014 LSB at tt and 0.041 LSB at
+ff, 125 C (track_settle). Leakage while tracking and holding at ff, 125 C and 1.08 V moves a full-scale input by 0.080
+LSB (input_leakage).
+
+### Start-up
+
+After VDD rises, VCM (0.6 VDD, from a divider with a time constant of 0.2 us at tt and 0.32 us at ss_cold) must
+settle before the codes do. In the converter's runs, with VDD ramped from 0 V in 100 ns and RST_N released 0.19 us
+later, the first code within 1 LSB of the settled one came with the DVALID at 1.157 us at every corner (startup).
+Discard the first frame after power-up.
+
+## Trim
+
+The trim sets the cal codes of C5 to C9 at 27 C and 1.2 V, once, and the codes then hold over the whole range of
+temperature and supply. It corrects the mismatch of the main capacitors, not the converter's offset or its gain.
+
+### Tester procedure
+
+1. Power the part at 1.2 V and 27 C with VREF at 1.0 V and CLK at 16 MHz. Hold RST_N low over at least two rising
+   edges of CLK, then release it. The inputs are not used during the trim; keep them within the common-mode range.
+2. Raise TRIM_MODE. The sequencer starts no earlier than 160 cycles (10 us) after the release of reset, which lets
+   VCM settle (over 30 of its time constants at the slowest corner); you may raise TRIM_MODE at once.
+3. Wait for TRIM_DONE. With TRIM_MODE high from reset it rises 4,159 cycles (260 us) after the release of reset;
+   raised later, TRIM_MODE takes 3 cycles through its synchroniser, and the trim then takes 3,996 cycles (250 us).
+   Give the tester a limit of 5,000 cycles and fail a part that does not reach TRIM_DONE within it.
+4. Read TRIM_OUT[24:0] and store the 25 bits in the chip's non-volatile memory.
+5. Lower TRIM_MODE, and drive TRIM_IN with the stored bits from then on, whenever the part is powered. Conversions run
+   with whatever TRIM_IN holds, also while TRIM_MODE stays high after TRIM_DONE.
+
+For each capacitor, from C5 up to C9, the sequencer runs 16 pairs of measurements. In the first role of a pair the
+capacitor is preset high against the lower group, released and swapped, and its cal array searched until the
+comparator nulls the residue; the second role swaps the two. The difference of the two results cancels the
+comparator's offset and the reset's charge injection. The sequencer sums the 16 differences, adds the remainder that
+the capacitors below it left, rounds to the nearest code and carries the new remainder upward, so that each trimmed
+capacitor comes to its binary multiple of the bottom group (C0 to C4 and the dummy).
+
+### Codes at the end of the range
+
+Each field of TRIM_OUT spans -15 to +15 cal steps of about 0.243 LSB, so +-3.65 LSB. A field at +15 (01111) or -15
+(11111) means that the capacitor's error reached the end of the range. The code is still applied in full, and what is
+beyond the range is carried into the next capacitor's target; an error left on C9 stays in the codes at the MSB
+transition. The capacitor errors of the kit's matching are about 0.2 LSB rms on C9, so a field at the end of its
+range points to a defect: screen such a part with a linearity test.
+
+### Mode changes
+
+| Event | Result |
+|---|---|
+| TRIM_MODE falls during a trim | The trim stops, TRIM_OUT reads 0 and TRIM_DONE stays low. Conversions resume, and the first DVALID after that ends a whole frame. Raise TRIM_MODE again to restart from C5. |
+| TRIM_MODE rises again after a trim | TRIM_OUT and TRIM_DONE clear, and the trim restarts from C5. |
+| RST_N falls during a conversion | Every output goes to its reset value at once: DATA 0, DVALID low, TRIM_OUT 0, TRIM_DONE low. The first DVALID after release ends a whole frame. |
+| TRIM_IN changes during a conversion | TRIM_IN is taken at edge 0 of each frame, so the conversion in progress keeps the codes that it started with and the next frame uses the new ones. |
+
+## Electrical characteristics
+
+The converter, trim and block runs simulate the blocks' schematics with the capacitor array extracted from its drawn
+layout; the SNDR comes from the real-number model, whose parameters come from block runs at the same corner. Corners:
+tt (1.2 V, 27 C); ss_cold (slow devices, 1.08 V, -40 C, worst-case resistors and capacitors); ff_hot (fast devices,
+1.32 V, 125 C, best-case resistors and capacitors). Each figure names its row in doc/results.md, where its run and
+source are given.
+
+| Parameter | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Worst code of the eight-level pattern, offset removed (code_error) | 0 LSB | 0 LSB | 0 LSB | transistors, trim codes from the model |
+| Worst residue error of the pattern (residue_error) | 0.12 LSB | | | transistors |
+| Offset before trim (offset) | 0 LSB | 0 LSB | 0 LSB | transistors |
+| SNDR after trim, reached by 95 of 100 mismatch seeds (sndr_trimmed) | | | | model |
+| SNDR before trim, the same seeds (sndr_untrimmed) | | | | model |
+| Power, analog and reference (power) | 43.0 uW | 32.9 uW | 65.1 uW | transistors |
+| Comparator decision, 1 mV (comparator_1mv) | 2.64 ns | 3.36 ns | 2.50 ns | schematic |
+| Comparator input noise, estimate from .noise (comparator_noise) | 0.099 mV | 0.074 mV | 0.139 mV | schematic |
+| Comparator offset, sigma of 30 samples (comp_offset_sigma) | 0.93 mV | | | schematic |
+| Start-up, VDD ramp to first good code (startup) | 1.157 us | 1.157 us | 1.157 us | transistors |
+
+![SNDR of the model's seeds](sndr_seeds.png)
+
+![X during one conversion](converter_x.png)
+
+![Comparator decision time](comparator_decision.png)
+
+![The drawn capacitor array](huscal_array.png)
+
+doc/plots.py draws the first three plots from the run folders that `signoff run signoff/huscal.toml` leaves in spec/
+(the model bench at every corner, the converter at tt, and comp_sweep); layout/plot_layout.py draws the array from its
+GDS.
+
+## Known limits
+
+- At ff, 125 C the comparator's input pair keeps a charge from the top plates at each decision that grows with the
+  plate's voltage. It shows as a gain of the residues of -0.54 LSB over the span at 1.32 V; every code of the pattern
+  is still right, and the model carries it.
+- On one of the two mismatch samples the worst residue error of the pattern is 0.55 LSB after offset removal, most
+  of it a gain that the upward trim leaves, against 0.5 LSB in the project's own row (residue_error_mismatch). Every
+  code of that sample is within 1 LSB.

@@ -157,21 +157,6 @@ module huscal_model (
     endcase
   endtask
 
-  // Read a number in plain or exponent form
-  // Check every character first, because $sscanf reads the leading number of a garbled token and drops the rest.
-  task automatic number(input string token, output bit valid, output real value);
-    byte character;
-    value = 0.0;
-    valid = token.len() > 0;
-    for (int i = 0; i < token.len(); i++) begin
-      character = token[i];
-      if (!((character >= "0" && character <= "9") || character == "." || character == "e" || character == "E"
-            || character == "+" || character == "-"))
-        valid = 1'b0;
-    end
-    if (valid) valid = $sscanf(token, "%f", value) == 1;
-  endtask
-
   task automatic load(input string path);
     int    file;
     int    line_number;
@@ -212,7 +197,7 @@ module huscal_model (
         if (parameter_name(i) == name) slot = i;
       if (slot < 0) $fatal(1, "model parameters: unknown name %s on line %0d of %s", name, line_number, path);
       if (given[slot]) $fatal(1, "model parameters: %s given twice in %s", name, path);
-      number(text, valid, value);
+      huscal_text::number(text, valid, value);
       if (!valid) $fatal(1, "model parameters: %s has no numeric value: %s", name, text);
       if (name == "seed" && (value != $floor(value) || value < 1.0 || value > 2.0e9))
         $fatal(1, "model parameters: seed %s is not a positive integer", text);

@@ -1,4 +1,4 @@
-// Words of a text line
+// Words and numbers of a text line
 
 package huscal_text;
 
@@ -31,5 +31,20 @@ package huscal_text;
     end
     return "";
   endfunction
+
+  // Read a number in plain or exponent form
+  // Check every character first, because $sscanf reads the leading number of a garbled token and drops the rest.
+  task automatic number(input string token, output bit valid, output real value);
+    byte character;
+    value = 0.0;
+    valid = token.len() > 0;
+    for (int i = 0; i < token.len(); i++) begin
+      character = token[i];
+      if (!((character >= "0" && character <= "9") || character == "." || character == "e" || character == "E"
+            || character == "+" || character == "-"))
+        valid = 1'b0;
+    end
+    if (valid) valid = $sscanf(token, "%f", value) == 1;
+  endtask
 
 endpackage

@@ -122,22 +122,9 @@ module model_run;
 
   // Job commands
 
-  task automatic number(input string token, output bit valid, output real value);
-    byte character;
-    value = 0.0;
-    valid = token.len() > 0;
-    for (int i = 0; i < token.len(); i++) begin
-      character = token[i];
-      if (!((character >= "0" && character <= "9") || character == "." || character == "e" || character == "E"
-            || character == "+" || character == "-"))
-        valid = 1'b0;
-    end
-    if (valid) valid = $sscanf(token, "%f", value) == 1;
-  endtask
-
   task automatic whole(input string token, output bit valid, output longint value);
     real parsed;
-    number(token, valid, parsed);
+    huscal_text::number(token, valid, parsed);
     for (int i = 0; i < token.len(); i++)
       if (token[i] < "0" || token[i] > "9") valid = 1'b0;
     value = valid ? longint'(parsed) : 0;
@@ -228,9 +215,9 @@ module model_run;
       second_valid = 1'b1;
       third_valid = 1'b1;
       if (command == "trim_in") whole(first_field, first_valid, word);
-      if (command == "convert") number(first_field, first_valid, level);
+      if (command == "convert") huscal_text::number(first_field, first_valid, level);
       if (command == "sine") begin
-        number(first_field, first_valid, amplitude);
+        huscal_text::number(first_field, first_valid, amplitude);
         whole(second_field, second_valid, periods);
         whole(third_field, third_valid, points);
       end

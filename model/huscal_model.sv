@@ -197,7 +197,8 @@ module huscal_model (
         if (parameter_name(i) == name) slot = i;
       if (slot < 0) $fatal(1, "model parameters: unknown name %s on line %0d of %s", name, line_number, path);
       if (given[slot]) $fatal(1, "model parameters: %s given twice in %s", name, path);
-      huscal_text::number(text, valid, value);
+      valid = huscal_text::is_number(text);
+      value = huscal_text::number(text);
       if (!valid) $fatal(1, "model parameters: %s has no numeric value: %s", name, text);
       if (name == "seed" && (value != $floor(value) || value < 1.0 || value > 2.0e9))
         $fatal(1, "model parameters: seed %s is not a positive integer", text);

@@ -34,17 +34,24 @@ package huscal_text;
 
   // Read a number in plain or exponent form
   // Check every character first, because $sscanf reads the leading number of a garbled token and drops the rest.
-  task automatic number(input string token, output bit valid, output real value);
+  function automatic bit is_number(input string token);
+    real value;
     byte character;
-    value = 0.0;
-    valid = token.len() > 0;
+    if (token.len() == 0) return 1'b0;
     for (int i = 0; i < token.len(); i++) begin
       character = token[i];
       if (!((character >= "0" && character <= "9") || character == "." || character == "e" || character == "E"
             || character == "+" || character == "-"))
-        valid = 1'b0;
+        return 1'b0;
     end
-    if (valid) valid = $sscanf(token, "%f", value) == 1;
-  endtask
+    return $sscanf(token, "%f", value) == 1;
+  endfunction
+
+  function automatic real number(input string token);
+    real value;
+    value = 0.0;
+    if ($sscanf(token, "%f", value) != 1) value = 0.0;
+    return value;
+  endfunction
 
 endpackage

@@ -124,7 +124,8 @@ module model_run;
 
   task automatic whole(input string token, output bit valid, output longint value);
     real parsed;
-    huscal_text::number(token, valid, parsed);
+    valid = huscal_text::is_number(token);
+    parsed = huscal_text::number(token);
     for (int i = 0; i < token.len(); i++)
       if (token[i] < "0" || token[i] > "9") valid = 1'b0;
     value = valid ? longint'(parsed) : 0;
@@ -215,9 +216,13 @@ module model_run;
       second_valid = 1'b1;
       third_valid = 1'b1;
       if (command == "trim_in") whole(first_field, first_valid, word);
-      if (command == "convert") huscal_text::number(first_field, first_valid, level);
+      if (command == "convert") begin
+        first_valid = huscal_text::is_number(first_field);
+        level = huscal_text::number(first_field);
+      end
       if (command == "sine") begin
-        huscal_text::number(first_field, first_valid, amplitude);
+        first_valid = huscal_text::is_number(first_field);
+        amplitude = huscal_text::number(first_field);
         whole(second_field, second_valid, periods);
         whole(third_field, third_valid, points);
       end

@@ -4,17 +4,8 @@
 set -u
 source "$(dirname "$0")/common.sh"
 
-# Compile the bench around the logic top and the array model
 echo "compiling reset_tb"
-log="$BUILD/reset_tb.compile.log"
-if ! iverilog -g2012 -Wall -Wno-timescale -I "$ROOT/tb" -s reset_tb -o "$BUILD/reset_tb.vvp" \
-    "$ROOT/tb/array_model.sv" "$ROOT/rtl/sar_ctrl.sv" "$ROOT/rtl/trim_seq.sv" "$ROOT/rtl/huscal_logic.sv" \
-    "$ROOT/tb/reset_tb.sv" > "$log" 2>&1; then
-    grep -v 'sorry: constant selects' "$log" >&2
-    echo "compile of reset_tb failed" >&2
-    exit 1
-fi
-grep -v 'sorry: constant selects' "$log" | grep -v '^\s*$' >&2 || true
+compile_logic_bench reset_tb || exit 1
 
 echo "running reset_tb"
 log="$BUILD/reset_tb.log"

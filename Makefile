@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim layout test test-python test-logic converter msb-trim crossings mismatch-corners converter-offset flow signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim model crossings mismatch-corners converter-offset comp-sweep flow plots signoff clean
 
 all: cosim layout
 
@@ -40,6 +40,9 @@ converter: cosim layout
 msb-trim: cosim layout
 	$(SIGNOFF) sim signoff/huscal.toml msb_trim --corner $(CORNER)
 
+model: layout
+	$(SIGNOFF) sim signoff/huscal.toml model --corner $(CORNER)
+
 # Shortest benches at the crossings, outside CI
 crossings: cosim layout
 	bash benches/crossings.sh
@@ -55,6 +58,15 @@ converter-offset: cosim layout
 # Logic through the OpenROAD flow
 flow:
 	bash flow/run.sh
+
+# Comparator decision time against input at the three corners, for the datasheet
+comp-sweep:
+	$(SIGNOFF) sim signoff/huscal.toml comp_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/comp-sweep
+
+# Datasheet plots from the run folders of a sign-off run and of the comparator sweep
+plots:
+	$(PYTHON) doc/plots.py build/signoff/huscal/spec --sweep build/comp-sweep/spec --out doc
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(ARRAY_GDS) doc/huscal_array.png
 
 # Whole sign-off
 signoff: cosim layout

@@ -1,5 +1,6 @@
 """huscal block runs for the model"""
 
+import concurrent.futures
 import re
 
 import measure
@@ -18,6 +19,7 @@ TRIM_VDD = 1.2
 
 BOLTZMANN = 1.380649e-23
 CHARGE_STEP = 0.2
+OFFSET_WORKERS = 3
 CHARGE_POINTS = 5
 HIGH_TIME = 31.25e-9
 
@@ -140,12 +142,16 @@ def comparator_offset(where, tag):
     return measure.values(output, ["offset_mv"])["offset_mv"] * 1e-3
 
 
-def offset_sigma(where, samples):
-    """Spread of the comparator's offset over fixed-seed mismatch draws of its devices at this corner."""
-    offsets = []
-    for sample in range(samples):
+def offset_sigma(where, samples, workers=OFFSET_WORKERS):
+    """Spread of the comparator's offset over fixed-seed mismatch draws of its devices at this corner.
+
+    The draws are independent runs, so a few run at once, each ngspice on one thread."""
+    def draw(sample):
         drawn = conditions(where, seed=1001 + sample, tag=f"offset_{sample}")
-        offsets.append(comparator_offset(drawn, f"_{sample}"))
+        return comparator_offset(drawn, f"_{sample}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        offsets = list(pool.map(draw, range(samples)))
     mean = sum(offsets) / len(offsets)
     return (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5, offsets
 

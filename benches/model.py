@@ -50,7 +50,7 @@ def main():
 
     # Mismatch seeds
     amplitude, cycles = spectrum.full_scale_sine(where["vref"], POINTS)
-    program = model_sim.compile(where["dir"] / "model_build")
+    program = model_sim.compile(where["dir"] / "model_build", fast=True)
     trimmed, untrimmed, conversions, cycles_run = [], [], 0, 0
     for seed in range(1, arguments.seeds + 1):
         generator = numpy.random.default_rng(seed)

@@ -12,7 +12,6 @@ from simulate import ROOT
 
 # The model comes first, so the logic after it takes its timescale
 SOURCES = ("model/huscal_text.sv", "model/huscal_model.sv", "rtl/sar_ctrl.sv", "rtl/trim_seq.sv", "rtl/huscal_logic.sv", "tb/model_run.sv")
-PROGRAM = "model_run.vvp"
 NAME = re.compile(r"^[a-z_]+(\[\d+\])?$")
 WORD_LIMIT = 1 << 25
 CODES = 1024
@@ -29,29 +28,46 @@ class ModelError(simulate.BenchError):
     pass
 
 
-def compile(folder):
-    """Build the harness, the logic and the model into one Icarus program in folder."""
+def compile(folder, fast=False):
+    """Build the harness, the logic and the model into one program in folder, with Icarus, or with Verilator where
+    the job is long.
+
+    Both simulators run the sources to the same codes, with residues within 0.001 LSB (tests/test_model_sim.py). Verilator runs about 50 times faster and takes
+    about half a minute to build, so it serves the model bench's 100 seeds, and Icarus the few conversions of the
+    converter bench and the model's tests."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise ModelError("iverilog and vvp are needed for the model")
     missing = [source for source in SOURCES if not (ROOT / source).exists()]
     if missing:
         raise ModelError(f"missing sources: {', '.join(missing)}")
+    sources = [str(ROOT / source) for source in SOURCES]
 
-    program = folder / PROGRAM
-    simulate.progress(f"iverilog: compiling the model bench into {program}")
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program),
-                           *[str(ROOT / source) for source in SOURCES]], capture_output=True, text=True)
+    if fast:
+        if shutil.which("verilator") is None:
+            raise ModelError("verilator is needed for the model bench")
+        build = folder / "verilator"
+        program = build / "model_run"
+        simulate.progress(f"verilator: building the model bench into {program}")
+        command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "-Wno-TIMESCALEMOD", "--top-module", "model_run", "--Mdir", str(build), "-o", "model_run", *sources]
+    else:
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise ModelError("iverilog and vvp are needed for the model")
+        program = folder / "model_run.vvp"
+        simulate.progress(f"iverilog: compiling the model bench into {program}")
+        command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program), *sources]
+    done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "compile.log").write_text(output)
 
-    # Drop Icarus's note on constant part selects in always_comb, which is no fault of the sources
-    notes = [line for line in output.splitlines() if line.strip() and "sorry: constant selects" not in line]
+    # Drop the simulators' notes that are no fault of the sources
+    # Icarus notes that an always_comb block with a constant part select is sensitive to the whole vector, and
+    # Verilator that the model's comparator delay is not a constant.
+    quiet = ("sorry: constant selects", "ZERODLY", "INITIALDLY", "- V e r i l a t i o n", "- Verilator:")
+    notes = [line for line in output.splitlines()
+             if line.strip() and not line.startswith(" ") and not any(mark in line for mark in quiet)]
     if done.returncode != 0 or not program.exists():
-        raise ModelError("iverilog failed on the model bench: " + "; ".join(notes[:5]))
-    for line in notes:
-        simulate.progress(f"iverilog: {line}")
+        raise ModelError(f"{command[0]} failed on the model bench: " + "; ".join(notes[:5]))
     return program
 
 
@@ -130,21 +146,22 @@ def run(program, folder, parameters, job):
     if out_path.exists():
         out_path.unlink()
 
-    simulate.progress(f"vvp: {trims} trims and {conversions} conversions in {folder}")
+    simulate.progress(f"model: {trims} trims and {conversions} conversions in {folder}")
     started = time.monotonic()
-    done = subprocess.run(["vvp", "-n", str(program), f"+params={params_path}", f"+job={job_path}",
-                           f"+out={out_path}"], capture_output=True, text=True)
+    launcher = ["vvp", "-n"] if Path(program).suffix == ".vvp" else []
+    done = subprocess.run([*launcher, str(program), f"+params={params_path}", f"+job={job_path}", f"+out={out_path}"],
+                          capture_output=True, text=True)
     elapsed = time.monotonic() - started
     output = done.stdout + done.stderr
-    (folder / "vvp.log").write_text(output)
+    (folder / "model.log").write_text(output)
     stops = [line for line in output.splitlines() if re.search(r"\b(FATAL|ERROR|watchdog)\b", line, re.I)]
     if done.returncode != 0 or stops:
         detail = "; ".join(stops[:3]) or f"exit code {done.returncode}"
-        raise ModelError(f"the model run failed: {detail}; see {folder / 'vvp.log'}")
+        raise ModelError(f"the model run failed: {detail}; see {folder / 'model.log'}")
     if not out_path.exists():
         raise ModelError(f"the model run wrote no {out_path.name}")
 
     results = parse(out_path.read_text(), trims, conversions)
     results["seconds"] = elapsed
-    simulate.progress(f"vvp: {len(results['codes'])} codes and {results['cycles']} clock cycles in {elapsed:.1f} s")
+    simulate.progress(f"model: {len(results['codes'])} codes and {results['cycles']} clock cycles in {elapsed:.1f} s")
     return results

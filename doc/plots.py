@@ -127,14 +127,17 @@ def comparator(runs, out):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the run folders of a sign-off run")
-    parser.add_argument("runs", nargs="?", default="spec", help="folder with one folder a bench (signoff's spec/)")
+    parser.add_argument("runs", nargs="?", default="build/signoff/huscal/spec",
+                        help="folder with one folder a bench, as signoff run leaves it")
+    parser.add_argument("--sweep", default="build/comp-sweep/spec",
+                        help="run folders of the comparator sweep, which no row of the sign-off uses (make comp-sweep)")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     runs, out = Path(arguments.runs), Path(arguments.out)
     try:
         sndr(runs, out)
         waveform(runs, out)
-        comparator(runs, out)
+        comparator(Path(arguments.sweep), out)
     except (PlotError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -488,21 +488,10 @@ module huscal_model (
     if (clkc_rose) decide();
   endtask
 
-  // Update once a time step
-  // The logic moves several inputs on one edge. A nonblocking toggle runs after all of them have landed, so the
-  // plates are visited once an edge instead of once an input.
-  bit pending = 1'b0;
-  bit settle_step = 1'b0;
-
+  // Update at every change of an input
+  // The logic moves several inputs on one edge, and each of them updates the state at the same instant. A span of
+  // zero moves no plate, so the order in which they land does not matter.
   always @(smp or rst or hold or pre or clkc or dp or dn or calp or caln or vinp or vinn)
-    if (!pending) begin
-      pending = 1'b1;
-      settle_step <= !settle_step;
-    end
-
-  always @(settle_step) begin
-    pending = 1'b0;
     refresh();
-  end
 
 endmodule

@@ -373,3 +373,17 @@ def test_trim_raises_sndr(program, tmp_path, noise):
     print(f"noise {noise * 1e3:.1f} mV: trim codes C5 to C9 {word_codes(results['trim_out'])}, SNDR {trimmed:.2f} dB "
           f"trimmed, {untrimmed:.2f} dB untrimmed, {results['cycles']} cycles")
     assert trimmed > untrimmed
+
+
+def test_simulators_agree(program, tmp_path_factory):
+    # The model bench runs on Verilator and the converter bench on Icarus, so both must give the same trim and codes
+    fast = model_sim.compile(tmp_path_factory.mktemp("verilator_build"), fast=True)
+    parameters = die_parameters(noise=TYPICAL_NOISE, temp=27.0, seed=3)
+    job = ["trim", "use_trim", "convert 0.3", "convert -0.77", "sine 0.99 7 64"]
+    slow_results = model_sim.run(program, tmp_path_factory.mktemp("icarus_run"), parameters, job)
+    fast_results = model_sim.run(fast, tmp_path_factory.mktemp("verilator_run"), parameters, job)
+    print(f"Icarus {slow_results['seconds']:.2f} s, Verilator {fast_results['seconds']:.2f} s")
+    assert fast_results["trim_out"] == slow_results["trim_out"]
+    assert [code for code, _ in fast_results["codes"]] == [code for code, _ in slow_results["codes"]]
+    for (_, fast_residue), (_, slow_residue) in zip(fast_results["codes"], slow_results["codes"]):
+        assert fast_residue == pytest.approx(slow_residue, abs=1e-3)

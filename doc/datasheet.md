@@ -44,9 +44,10 @@ DATA     ====================================  ... ==============X new code
 
 The input is tracked in cycles 0 to 2 (187.5 ns) and sampled at rising edge 3, where the top-plate reset opens. From
 edge 4 the DAC places one trial a cycle, the comparator decides in the low phase of cycles 4 to 13, and the register
-takes each decision at the next rising edge. DATA and DVALID change at edge 15, about 0.3 ns after it, and DATA holds
-until the next edge 15. In cycle 15 every bottom plate is precharged to VREF, so no sampling switch sees more than
-1.36 V between its gate and a terminal.
+takes each decision at the next rising edge. DATA and DVALID change just after edge 15 and are valid at least 12.5 ns
+before the next rising edge, which the constraints of the logic flow hold. DATA holds until the next edge 15. In cycle
+15 every bottom plate is precharged to VREF, so no sampling switch sees more than 1.36 V between its gate and a
+terminal.
 
 Your input source sees the bottom plates (about 2.2 pF a side) through the sampling switches while SMP is high. The
 converter's runs use 1 kohm a side; a full-scale step between two frames settles to 0.0014 LSB at tt and 0.041 LSB at
@@ -107,21 +108,27 @@ range points to a defect: screen such a part with a linearity test.
 The converter, trim and block runs simulate the blocks' schematics with the capacitor array extracted from its drawn
 layout; the SNDR comes from the real-number model, whose parameters come from block runs at the same corner. Corners:
 tt (1.2 V, 27 C); ss_cold (slow devices, 1.08 V, -40 C, worst-case resistors and capacitors); ff_hot (fast devices,
-1.32 V, 125 C, best-case resistors and capacitors). Each figure names its row in doc/results.md, where its run and
-source are given.
+1.32 V, 125 C, best-case resistors and capacitors). Every figure comes from the CI run of the README (`bash .ci/run`,
+which runs `signoff run signoff/huscal.toml`), and the README's results table names each row and its source.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Worst code of the eight-level pattern, offset removed (code_error) | 0 LSB | 0 LSB | 0 LSB | transistors, trim codes from the model |
-| Worst residue error of the pattern (residue_error) | 0.12 LSB | | | transistors |
-| Offset before trim (offset) | 0 LSB | 0 LSB | 0 LSB | transistors |
-| SNDR after trim, reached by 95 of 100 mismatch seeds (sndr_trimmed) | | | | model |
-| SNDR before trim, the same seeds (sndr_untrimmed) | | | | model |
-| Power, analog and reference (power) | 43.0 uW | 32.9 uW | 65.1 uW | transistors |
-| Comparator decision, 1 mV (comparator_1mv) | 2.64 ns | 3.36 ns | 2.50 ns | schematic |
-| Comparator input noise, estimate from .noise (comparator_noise) | 0.099 mV | 0.074 mV | 0.139 mV | schematic |
-| Comparator offset, sigma of 30 samples (comp_offset_sigma) | 0.93 mV | | | schematic |
-| Start-up, VDD ramp to first good code (startup) | 1.157 us | 1.157 us | 1.157 us | transistors |
+| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors, trim codes from the model |
+| Worst residue error of the pattern, offset removed | 0.12 LSB | 0.12 LSB | 0.17 LSB | transistors |
+| Gain of the residues over the span | +0.30 LSB | +0.36 LSB | -0.17 LSB | transistors |
+| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors |
+| SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.2 dB | 60.6 dB | model |
+| SNDR before trim, the same seeds | 61.0 dB | 61.0 dB | 60.7 dB | model |
+| Power, analog and reference | 43.0 uW | 32.9 uW | 65.2 uW | transistors |
+| Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic |
+| Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic |
+| Comparator offset, sigma of 30 samples | 0.93 mV | | | schematic |
+| VCM time constant | 0.20 us | 0.32 us | | schematic (the model's block runs) |
+| Start-up, VDD ramp to first good code | 1.157 us | 1.157 us | 1.157 us | transistors |
+
+On two fixed-seed mismatch samples at tt, trimmed by the sequencer on the model of each sample's own array, every code
+of the pattern is within 0.75 LSB of ideal after offset removal, and the residues lie within 0.074 LSB of a straight
+line. The same samples show a gain of up to -1.73 LSB over the span, which the trim does not correct.
 
 ![SNDR of the model's seeds](sndr_seeds.png)
 
@@ -131,15 +138,18 @@ source are given.
 
 ![The drawn capacitor array](huscal_array.png)
 
-doc/plots.py draws the first three plots from the run folders that `signoff run signoff/huscal.toml` leaves in spec/
-(the model bench at every corner, the converter at tt, and comp_sweep); layout/plot_layout.py draws the array from its
-GDS.
+`make plots` draws the first three plots with doc/plots.py: the SNDR of every seed from the model bench at each corner
+and X of one conversion from the converter at tt, both from the run folders that `signoff run signoff/huscal.toml`
+leaves in build/signoff/huscal/spec/, and the comparator's decision time from `make comp-sweep` (schematic).
+layout/plot_layout.py draws the array from its GDS.
 
 ## Known limits
 
 - At ff, 125 C the comparator's input pair keeps a charge from the top plates at each decision that grows with the
   plate's voltage. It shows as a gain of the residues of -0.54 LSB over the span at 1.32 V; every code of the pattern
   is still right, and the model carries it.
-- On one of the two mismatch samples the worst residue error of the pattern is 0.55 LSB after offset removal, most
-  of it a gain that the upward trim leaves, against 0.5 LSB in the project's own row (residue_error_mismatch). Every
-  code of that sample is within 1 LSB.
+- The trim makes C5 to C9 multiples of the bottom group (C0 to C4 and the dummy), so the bottom group's random share
+  of the array, and any measuring error of C5 that the sequencer carries upward, stays as a gain error. On one of the
+  two mismatch samples the worst residue error of the pattern is 0.79 LSB after offset removal, almost all of it that
+  gain, against 0.5 LSB in the project's own row (residue_error_mismatch, a listed miss). Every code of that sample is
+  within 1 LSB.

@@ -660,9 +660,51 @@ The C9 code of -1 puts a step of one cal step (0.24 LSB) into both sets of resid
 follows within 0.05 LSB. At ff_hot both show the fall of the residues toward the top of the range that the kept
 charge makes.
 
-### A Verilator build of the model bench
+## Logic flow and logic bench
 
-The model bench runs 100 seeds at each corner, and Icarus takes 4.6 s a seed (the trim and two sines of 1024
-conversions, 37,000 clock cycles), four fifths of it in the model. A Verilator build of the same sources (with
---timing) ran the job in 0.04 s, but every code came out 0: the model's event scheme, one update a time step through
-a non-blocking toggle, does not run the same there. The bench stays on Icarus.
+`bash flow/run.sh` (bench logic_flow) ran the stock OpenROAD flow on huscal_logic with the slow and fast Liberty
+views, and timed the routed layout one corner at a time with a 5% derate: setup slack 1.446 ns (slow corner; the
+worst path is the 2 ns limit from CLK to CLKC), hold slack 0.121 ns (fast corner), no violations after detailed
+routing, 1,783 cells and 27,443 um2 of standard cells, in about 200 s on two threads. On the first RTL with four pairs
+the flow gave 1.392 ns and 0.126 ns. The tracks and layer adjustment of the kit's notes halved the routing time
+against the platform's own (213 s against 95 s on sar_ctrl alone).
+
+`bash tb/logic_bench.sh` (bench logic_bench) passes its 11 cases in 43,033 clock cycles, about 5 s of Icarus. With
+tests/faults/trim_walk_down.patch applied in a copy, 7 cases fail: the three trims whose codes stay within 1 on the
+measuring order alone, the C5 and mixed dies on their codes too (-2 2 2 2 2 against -2 0 0 0 0), and the restart and
+ends-of-range cases, whose dies are trimmed on the way.
+
+## Time of the whole CI run, with the model
+
+`git clone /work/main /tmp/ci && cd /tmp/ci && HOME=/tmp/cihome bash .ci/run` at commit 753de87: green, but 2,849 s,
+far over the 30 minutes that CI aims at. signoff/huscal.toml: spec 1,275 s, and the faults 1,390 s, almost all of it
+the model bench of c9_column_on_c8 at the three corners, since the faults start after the spec rows. The model bench
+took 687 to 733 s at each corner, 100 seeds at about 5.3 s each in Icarus and the block runs.
+
+A first Verilator build of the model bench ran the job in 0.04 s, but every code came out 0. The cause was the
+model's update scheme: the model toggled a bit with a non-blocking assignment to run
+one update a time step, and that toggle did not wake the update under Verilator, so X never moved and every code came
+out 0. The model now updates at every change of an input; several updates at one instant move no plate, since the
+span between them is zero. Icarus gives the same codes as before on the stored jobs of the ss_cold model run, and
+Verilator the same codes as Icarus (tests/test_model_sim.py). The model bench now builds the model with Verilator
+(about 30 s) and runs a seed in about 0.1 s, and the comparator's ten offset draws run three at a time. The converter
+bench, which runs a trim and eight conversions, stays on Icarus.
+
+The same run gave, on the model of the extracted array (100 seeds): SNDR reached by 95 seeds 61.14 dB at tt, 61.23 dB
+at ss_cold and 60.65 dB at ff_hot after the trim, and 60.97, 61.02 and 60.67 dB before it. The array's random
+mismatch alone costs little: 0.873% a unit leaves C9 about 0.2 LSB rms from its lower sum, so the untrimmed seeds
+already sit near the 61.9 dB of an ideal quantiser, and the trim is there for the systematic errors that a drawn
+array can carry and for the planted slip below. With c9_column_on_c8 applied (C9 16 units short, C8 16 units heavy)
+the model bench gave 34.3, 34.3 and 34.2 dB after the trim, with C8 and C9 at the ends of their range (-15 and +15),
+so the fault fails sndr_trimmed at every corner.
+
+## Gain of a trimmed mismatch sample, with the sequencer's codes
+
+The same CI run trimmed each converter run with the codes that trim_seq finds on the model of its array. Mismatch
+sample 1 at tt got C5 to C9 = 1, 1, 1, 2, 3 against the computed 0, 0, 1, 1, 2: C5's measuring error put it one code
+above, and every capacitor above it followed, as the budget of the trim remainders expects of a measuring error. Its
+residues fall with a gain of -1.73 LSB of span (-1.18 LSB with the computed codes), the worst residue error is 0.794
+LSB after offset removal (0.549 LSB before), and about their line the residues stay within 0.074 LSB. Its worst code
+is 0.75 LSB from ideal, within the 1 LSB of code_error_mismatch. Sample 2 got 0, 0, 0, 1, 1 against all 0 and reads
+0.288 LSB. residue_error_mismatch stays a listed miss: this is its second record, and the cause is still the trim's
+reference, now with the measuring error of C5 on top of the bottom group's share error.

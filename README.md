@@ -27,8 +27,8 @@ rows come from the real-number model (model/huscal_model.sv), whose parameters c
 on the same extracted array, and the logic rows from the RTL. Mismatch is off unless a row says samples. Each figure
 names its run:
 
-- CI: `bash .ci/run` on a clean clone, which runs `signoff run signoff/huscal.toml` and `signoff run
-  signoff/array.toml` (commit 753de87, 2,849 s; the model bench then ran on Icarus and gave the same figures as now)
+- CI: `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/huscal.toml` and `signoff
+  run signoff/array.toml` (commit d2689e4, green in 1,676 s)
 - B: `make mismatch-corners` (the converter at ss_cold and ff_hot, nominal and the same two samples, with the codes
   computed from the capacitances before the sequencer was built)
 - C: `signoff sim signoff/huscal.toml converter --corner ff_hot,ss_cold --samples 0 -j 2 --out build/dev/conv7_x`
@@ -86,7 +86,8 @@ model of the redrawn array). With 2 mV forced on the comparator (run G) every co
 and the residue error stays at 0.038 LSB (0.035 LSB without). The shortest benches and the converter were also run at
 six crossings of the specification's ranges by `make crossings`, and the converter's mismatch samples at ss_cold and
 ff_hot by run B; doc/design-notes.md has their tables. signoff/pending lists the one row that is not met
-(residue_error_mismatch), and CI prints it.
+(residue_error_mismatch), and CI prints it. The plots of the datasheet (doc/*.png) were drawn by `make plots` from the
+CI run's folders and from `make comp-sweep`.
 
 ## Getting started
 

@@ -708,3 +708,13 @@ LSB after offset removal (0.549 LSB before), and about their line the residues s
 is 0.75 LSB from ideal, within the 1 LSB of code_error_mismatch. Sample 2 got 0, 0, 0, 1, 1 against all 0 and reads
 0.288 LSB. residue_error_mismatch stays a listed miss: this is its second record, and the cause is still the trim's
 reference, now with the measuring error of C5 on top of the bottom group's share error.
+
+## Time of the whole CI run, with the model on Verilator
+
+`git clone /work/main /tmp/ci && cd /tmp/ci && HOME=/tmp/cihome bash .ci/run` at commit d2689e4 (an empty HOME, 8
+cores): green in 1,676 s, within the 30 minutes that CI aims at. signoff/array.toml: SIGNOFF PASS. signoff/huscal.toml:
+SIGNOFF OPEN, spec 1,127 s with 24 of 25 items passed (the one failure is residue_error_mismatch, listed in
+signoff/pending), and the three faults 326 s. The model bench took 148 s at tt, 190 s at ss_cold and 195 s at ff_hot,
+most of it the block runs; every figure of the model and of the converter came out as in the run at commit 753de87.
+The converter runs took about 15 minutes each and are now the longest benches, and its two mismatch samples start
+about five minutes after the corners, so they set the length of the spec stage.

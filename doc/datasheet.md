@@ -146,8 +146,9 @@ layout/plot_layout.py draws the array from its GDS.
 ## Known limits
 
 - At ff, 125 C the comparator's input pair keeps a charge from the top plates at each decision that grows with the
-  plate's voltage. It shows as a gain of the residues of -0.54 LSB over the span at 1.32 V; every code of the pattern
-  is still right, and the model carries it.
+  plate's voltage. With the codes computed from the capacitances it showed as a gain of the residues of -0.54 LSB over
+  the span at 1.32 V (design notes, comparator gate current); every code of the pattern is still right, and the model
+  carries it (model_residue_agreement 0.063 LSB at ff_hot).
 - The trim makes C5 to C9 multiples of the bottom group (C0 to C4 and the dummy), so the bottom group's random share
   of the array, and any measuring error of C5 that the sequencer carries upward, stays as a gain error. On one of the
   two mismatch samples the worst residue error of the pattern is 0.79 LSB after offset removal, almost all of it that

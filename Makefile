@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim layout test test-python test-logic converter msb-trim model crossings mismatch-corners converter-offset comp-sweep flow plots signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim model crossings mismatch-corners converter-offset converter-mixed comp-sweep flow plots signoff clean
 
 all: cosim layout
 
@@ -54,6 +54,10 @@ mismatch-corners: cosim layout
 # The converter with 2 mV forced on the comparator, outside CI
 converter-offset: cosim layout
 	$(SIGNOFF) sim benches/offset.toml converter_offset --corner $(CORNER) --samples 0 -j 1 --out build/converter-offset
+
+# The nominal die with a trim word of both signs, with and without it, outside CI
+converter-mixed: cosim layout
+	$(SIGNOFF) sim benches/mixed.toml converter_mixed --corner $(CORNER) --samples 0 -j 1 --out build/converter-mixed
 
 # Logic through the OpenROAD flow
 flow:

@@ -295,12 +295,50 @@ def drive(where, tag):
     return {"track_tau": found["track_tau"], "drive_tau": found["drive_tau"]}
 
 
+# Cal plates sampling the input
+
+CAL_PLATES = 20
+CAL_SAMPLE_WORKERS = 2
+
+
+def cal_sample(where, tag, workers=CAL_SAMPLE_WORKERS):
+    """Each cal bit's weight sampled from VINP against its weight driven from VREF, on each side.
+
+    The deck holds the macro's own cal wiring, so a plate on the wrong input reads about -1 here. The bits are
+    split over a few runs at once, each ngspice on one thread."""
+    share = -(-CAL_PLATES // workers)
+    ranges = [(first, min(first + share, CAL_PLATES) - 1) for first in range(0, CAL_PLATES, share)]
+
+    def weigh(bits):
+        first, last = bits
+        text = deck_from(where, "benches/cal_sample.sp", f"cal plates {first} to {last} sampled against driven",
+                         replace=(("$ROOT", str(ROOT)),
+                                  (".param first_bit=0 last_bit=19", f".param first_bit={first} last_bit={last}")))
+        output = simulate.run(where, f"block_cal_sample{tag}_{first}", text)
+        return measure.values(output, [f"ratio_{side}_{bit}" for side in ("p", "n") for bit in range(first, last + 1)])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ranges)) as pool:
+        found = {name: value for part in pool.map(weigh, ranges) for name, value in part.items()}
+    for name, value in found.items():
+        if not 0 < abs(value) < 2:
+            raise measure.MeasureError(f"{name} of {value:.4g} is no weight ratio")
+    simulate.progress("cal plates sampled against driven, worst departure " + ", ".join(
+        f"{side} side {max(abs(found[f'ratio_{side}_{bit}'] - 1) for bit in range(CAL_PLATES)):.4f}"
+        for side in ("p", "n")))
+    return {f"cal_sample_{side}[{bit}]": found[f"ratio_{side}_{bit}"] for side in ("p", "n") for bit in range(CAL_PLATES)}
+
+
 # Whole parameter set
 
-def circuit(where, tag="", offset_samples=0):
-    """Every parameter that the block runs give at these conditions, on nominal devices, except the array's."""
+def circuit(where, tag="", offset_samples=0, sampling=True):
+    """Every parameter that the block runs give at these conditions, on nominal devices, except the array's, and
+    without the set cal plates' sampled weights unless sampling is set.
+
+    The cal_sample run is the longest of them, so it runs beside the others, one ngspice thread each."""
     simulate.progress(f"block runs at {where['name']}, {where['temp']:g} C, {where['vdd']:g} V")
     nominal = conditions(where, tag="nominal" + tag)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    sampled = pool.submit(cal_sample, nominal, tag) if sampling else None
     found = {"vref": where["vref"], "temp": where["temp"]}
     found["vcm"], found["vcm_tau"] = vcm_level(nominal, tag)
     found["comp_noise"] = comparator_noise(nominal, tag)
@@ -312,6 +350,9 @@ def circuit(where, tag="", offset_samples=0):
         found["comp_offset_sigma"] = sigma
         simulate.progress("comparator offsets of the drawn samples "
                           + " ".join(f"{value * 1e3:+.3f}" for value in offsets) + " mV")
+    if sampled is not None:
+        found.update(sampled.result())
+    pool.shutdown()
     return found
 
 
@@ -320,8 +361,12 @@ def trim_circuit(where, corner):
     corner already sits there. The comparator's offset stays the corner's, since both roles cancel it."""
     if where["temp"] == TRIM_TEMP and where["vdd"] == TRIM_VDD:
         return dict(corner)
-    found = circuit(conditions(where, temp=TRIM_TEMP, vdd=TRIM_VDD, tag="trim"), tag="_trim")
+    found = circuit(conditions(where, temp=TRIM_TEMP, vdd=TRIM_VDD, tag="trim"), tag="_trim", sampling=False)
     found["comp_offset"] = corner["comp_offset"]
+
+    # Take the sampled weights from the corner
+    # No cal plate samples in trim mode, so the trim does not use them, but the model takes every parameter.
+    found.update({name: value for name, value in corner.items() if name.startswith("cal_sample_")})
     return found
 
 

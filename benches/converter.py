@@ -1,6 +1,8 @@
 """huscal converter bench"""
 
 import argparse
+import concurrent.futures
+import re
 
 import blocks
 import measure
@@ -14,8 +16,10 @@ WARMUP = 3
 SOURCE_OHMS = 1e3
 INPUT_EDGE = 10e-9
 COMMON_MODE = 0.5
-CORE = "xdut.xcore"
+MACRO = "xdut"
+CORE = f"{MACRO}.xcore"
 PLATES = range(11)
+CAL_PLATES = range(20)
 BEFORE_DECISION = 1e-9
 STEP = 2e-9
 TRIM_PINS = 25
@@ -31,16 +35,36 @@ def stress_pairs():
         reset = f"{CORE}.xsw{side}.gr"
         pairs += [(f"reset_{side}_{node}", reset, f"{CORE}.{node}{side}") for node in ("x", "k")]
         pairs.append((f"reset_{side}_vcm", reset, f"{CORE}.vcm"))
+
+        # Cal sampling switches, both of whose instances take VINP
+        # Every gate of a switch stack swings between the rails, so each is checked against the input and the plate.
+        # SEL is a port of the core and takes the macro's net name.
+        cell = f"{CORE}.xcal.xcal{side}"
+        for bit in CAL_PLATES:
+            plate = f"{CORE}.c{side}{bit}"
+            gates = {"sel": f"{MACRO}.sel{side}{bit}", "selb": f"{cell}.xb{bit}.selb",
+                     "smpr": f"{cell}.smpr", "smprb": f"{cell}.smprb"}
+            for name, gate in gates.items():
+                if name.startswith("smpr") and bit:
+                    pairs.append((f"cal_{side}{bit}_{name}_plate", gate, plate))
+                    continue
+                pairs.append((f"cal_{side}{bit}_{name}_in", gate, "inp"))
+                pairs.append((f"cal_{side}{bit}_{name}_plate", gate, plate))
     return pairs
 
 
 def edge(index):
-    return simulate.first_edge() + index * PERIOD
+    return simulate.first_frame() + index * PERIOD
 
 
-def frame_levels(levels):
-    """The input of every frame: the first level while VCM settles, then the pattern."""
-    return [levels[0]] * WARMUP + list(levels)
+def frame_levels(levels, repeats=1):
+    """The input of every frame: the first level while VCM settles, then the pattern once or more."""
+    return [levels[0]] * WARMUP + list(levels) * repeats
+
+
+def is_sample(where):
+    """Whether the corner's header draws device mismatch, as the runs of a row with samples do."""
+    return re.search(r"(?m)^\.lib\s+\S+\s+\w+_mismatch\s*$", where["header"].read_text()) is not None
 
 
 def input_sources(steps):
@@ -64,7 +88,7 @@ def deck(where, steps, offset_mv):
         f"VINPS inps 0 PWL({sources['p']})", f"RINP inps inp {SOURCE_OHMS:g}",
         f"VINNS inns 0 PWL({sources['n']})", f"RINN inns inn {SOURCE_OHMS:g}", "",
         "* Trim pins, set once the sample's capacitances are read",
-        *[f"VTRIM{pin} trim{pin} 0 0" for pin in range(TRIM_PINS)],
+        *[f"VTRIM{pin} trim{pin} 0 PWL(0 0 1 0)" for pin in range(TRIM_PINS)],
         "VMODE tmode 0 0", "",
         "XDUT vdd 0 vref inp inn clk rst_n tmode",
         f"+ {bus('trim', TRIM_PINS - 1)}",
@@ -73,22 +97,37 @@ def deck(where, steps, offset_mv):
         ".end", ""])
 
 
-def trim(where, session):
+def trim(where, session, release=None, codes=None):
     """Codes of C5 to C9 that trim_seq finds on the model of this sample's array at 27 C and 1.2 V, applied to the
-    trim pins.
+    trim pins, up to release if it is given and zero after it; or the given codes in place of the sequencer's.
 
     The array's capacitances are read from the running circuit, so the model holds this sample's mismatch; its
     other parameters come from block runs at this corner's process, moved to 27 C and 1.2 V."""
     capacitors = simulate.array_capacitors(where, session, f"{CORE}.xarray", kinds=True)
     array = blocks.array_parameters(capacitors)
-    corner = blocks.circuit(where)
+    corner = blocks.circuit(where, sampling=False)
     corner.pop("vcm_tau")
     trim_parameters = blocks.trim_circuit(where, corner)
     trim_parameters.pop("vcm_tau", None)
+
+    # Give the trim run sampled weights equal to the driven ones
+    # SEL is held at 0 in trim mode, so no cal plate samples and these never act; the conversions take the block
+    # run's own, which runs meanwhile.
+    trim_parameters.update({f"cal_sample_{side}[{bit}]": 1.0 for side in "pn" for bit in range(blocks.CAL_PLATES)})
     program = model_sim.compile(where["dir"] / "model_build")
-    found = model_sim.run(program, where["dir"] / "model_trim", {**trim_parameters, **array, "seed": 1}, ["trim"])
-    word = found["trim_out"]
-    session.command([f"alter vtrim{pin} dc = {where['vdd'] if word >> pin & 1 else 0}" for pin in range(TRIM_PINS)])
+    if codes is None:
+        found = model_sim.run(program, where["dir"] / "model_trim", {**trim_parameters, **array, "seed": 1}, ["trim"])
+        word = found["trim_out"]
+        simulate.progress(f"trim codes C5 to C9 {measure.word_codes(word)} from trim_seq on the model")
+    else:
+        word = sum(measure.trim_bits(code) << (5 * cap) for cap, code in enumerate(codes))
+        print(f"note: trim codes C5 to C9 {codes} given to the bench, not found by the sequencer")
+    lines = []
+    for pin in range(TRIM_PINS):
+        level = where["vdd"] if word >> pin & 1 else 0
+        after = f"{release:.6e} {level} {release + 1e-10:.6e} 0" if release is not None else f"1 {level}"
+        lines.append(f"alter @vtrim{pin}[pwl] = [ 0 {level} {after} ]")
+    session.command(lines)
     return word, {**corner, **array}, program
 
 
@@ -137,20 +176,31 @@ def start_up(codes):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", type=int, nargs=5, metavar="CODE",
+                        help="apply these codes of C5 to C9 and convert the pattern with and without them")
     parser.add_argument("--offset-mv", type=float, default=0.0,
                         help="shift the threshold of one comparator input device by this much")
     arguments = parser.parse_args()
     where = simulate.corner()
     levels, targets = measure.pattern(LEVELS, where["vref"])
-    steps = frame_levels(levels)
+
+    # Convert the pattern again with the trim pins at zero on a mismatch sample
+    # TRIM_IN is taken as each frame starts, so the pins fall halfway through the last trimmed frame.
+    untrimmed = is_sample(where) or arguments.codes is not None
+    steps = frame_levels(levels, 2 if untrimmed else 1)
     frames = len(steps)
+    release = edge(FRAME * (WARMUP + LEVELS) - FRAME // 2) if untrimmed else None
     ideal = [measure.ideal_code(level, where["vref"]) for level in levels]
     stop = edge(FRAME * frames - 1) + 40e-9
+
+    # Start the cal_sample block run beside the converter, one ngspice thread each
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    sampled = pool.submit(blocks.cal_sample, blocks.conditions(where, tag="sampling"), "")
 
     session = simulate.Session(where, "converter", deck(where, steps, arguments.offset_mv))
     if arguments.offset_mv:
         print(f"note: comparator input device XMIP shifted by {arguments.offset_mv:g} mV")
-    word, parameters, program = trim(where, session)
+    word, parameters, program = trim(where, session, release, arguments.codes)
     saved = sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})
     session.command([f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
                      f"save v({CORE}.xp) v({CORE}.xn) " + " ".join(saved),
@@ -164,14 +214,15 @@ def main():
     stresses = [f"stress_{name}" for name, _, _ in stress_pairs()]
     found = measure.values(output, names + ["supply_current", "reference_current"] + stresses)
     codes = codes_of(where, found, frames)
-    pattern = range(WARMUP, frames)
+    pattern = range(WARMUP, WARMUP + LEVELS)
 
     # Trim
     main_lsb, cal_p, cal_n = measure.lsb_weights(blocks.weights_of(parameters))
     walk = measure.trim_walk(main_lsb, cal_p, cal_n)
     codes_found = measure.word_codes(word)
-    print(f"note: trim codes C5 to C9 {codes_found}, found by trim_seq on the model of this run's array at 27 C and "
-          f"1.2 V; computed from its capacitances {walk['codes']}")
+    source = ("given to the bench" if arguments.codes is not None
+              else "found by trim_seq on the model of this run's array at 27 C and 1.2 V")
+    print(f"note: trim codes C5 to C9 {codes_found}, {source}; computed from its capacitances {walk['codes']}")
     print("note: untrimmed errors C5 to C9 against their lower sums "
           + " ".join(f"{error:+.3f}" for error in walk["untrimmed"]) + " LSB")
     print(f"note: cal step of C9's P array {cal_p[4][0]:.4f} LSB, bottom group {sum(main_lsb[:6]):.4f} LSB")
@@ -206,7 +257,40 @@ def main():
     for name in ("residue_offset_lsb", "residue_error_lsb", "residue_gain_lsb", "residue_inl_lsb"):
         print(f"{name} = {summary[name]:.4f}")
 
+    # The same sample without its trim word
+    # The set cal plates sample the input as the DAC weighs them, so the trim must leave the gain where it was.
+    if untrimmed:
+        plain = range(WARMUP + LEVELS, frames)
+        plain_errors, _ = measure.residue_errors(levels, [codes[frame] for frame in plain],
+                                                 [found[f"xmsb_{frame}"] for frame in plain],
+                                                 [found[f"xend_{frame}"] for frame in plain], where["vref"])
+        plain_summary = measure.residue_summary(levels, plain_errors, where["vref"])
+        plain_result = measure.static_errors([codes[frame] for frame in plain], ideal)
+        for frame, level, error in zip(plain, levels, plain_errors):
+            print(f"note: untrimmed input {level * 1e3:+.2f} mV code {codes[frame]} residue error {error:+.3f} LSB")
+        print(f"note: untrimmed worst code {plain_result['code_error_lsb']:.3f} LSB, residue error "
+              f"{plain_summary['residue_error_lsb']:.3f} LSB, linearity {plain_summary['residue_inl_lsb']:.3f} LSB, "
+              f"offset {plain_summary['residue_offset_lsb']:+.3f} LSB")
+        print(f"residue_gain_untrimmed_lsb = {plain_summary['residue_gain_lsb']:.4f}")
+        change = summary["residue_gain_lsb"] - plain_summary["residue_gain_lsb"]
+        print(f"note: the trim word moved the fitted residue gain by {change:+.4f} LSB of span and the residue offset "
+              f"by {summary['residue_offset_lsb'] - plain_summary['residue_offset_lsb']:+.4f} LSB")
+
+        # Take the trim's own DAC staircase off the change
+        # The cal corrections that a code's bits add are a staircase, not a line, so a line fitted through eight
+        # levels reads part of a corrected MSB step as gain. The staircase comes from this run's cal weights.
+        staircase = measure.trim_staircase(word, [codes[frame] for frame in pattern], levels,
+                                           *measure.lsb_weights(blocks.weights_of(parameters))[1:], where["vref"])
+        shifts = [trimmed - plain + step for trimmed, plain, step in zip(errors, plain_errors, staircase)]
+        true_change = measure.residue_summary(levels, shifts, where["vref"])["residue_gain_lsb"]
+        print(f"note: the trim's DAC staircase at the levels " + " ".join(f"{step:+.3f}" for step in staircase)
+              + f" LSB; gain change without it {true_change:+.4f} LSB of span")
+        print(f"trim_gain_change_lsb = {abs(true_change):.4f}")
+
     # Model on the same pattern
+    parameters.update(sampled.result())
+    pool.shutdown()
+
     # Both offsets are taken off the residues, since the model's comparator holds the corner's nominal offset and the
     # residue error compares each conversion with what its own code calls for.
     model = model_sim.run(program, where["dir"] / "model_pattern", {**parameters, "seed": 1},

@@ -282,3 +282,22 @@ def residue_gaps(first, second):
     first_mean = sum(first) / len(first)
     second_mean = sum(second) / len(second)
     return [(a - first_mean) - (b - second_mean) for a, b in zip(first, second)]
+
+
+def trim_staircase(word, codes, levels, cal_p, cal_n, vref=1.0):
+    """What a trim word adds to the DAC level of each code beyond its share of the corrected full scale, in LSB.
+
+    Each capacitor's code adds its cal weight where the capacitor's bit is set. The set cal plates sample the
+    input, so the input's weight grows by the whole correction in proportion to the level, and only the difference
+    between the two moves a residue."""
+    if len(codes) != len(levels) or not codes:
+        raise MeasureError(f"need one code a level, got {len(codes)} and {len(levels)}")
+    corrections = [cal_value(code, cal_p[cap], cal_n[cap]) for cap, code in enumerate(word_codes(word))]
+    lsb = vref / (CODES / 2)
+    steps = []
+    for code, level in zip(codes, levels):
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise MeasureError(f"not a {BITS}-bit code: {code!r}")
+        added = sum(value for cap, value in enumerate(corrections) if code >> (BITS - len(TRIMMED) + cap) & 1)
+        steps.append(added - sum(corrections) * (level / lsb + CODES / 2) / CODES)
+    return steps

@@ -15,6 +15,8 @@ SEEDS = 100
 OFFSET_SAMPLES = 10
 POINTS = 1024
 REACHED = 95
+LEVELS = 8
+COMMON_MODE = 0.5
 
 
 def parameter_lines(parameters):
@@ -25,6 +27,27 @@ def percentile_reached(values, share):
     """The value that share percent of the values reach or beat."""
     ordered = sorted(values)
     return ordered[len(ordered) - (len(ordered) * share + 99) // 100]
+
+
+def rms(values):
+    return (sum(value * value for value in values) / len(values)) ** 0.5
+
+
+def pattern_figures(levels, ideal, results, vref):
+    """Worst code of the pattern after offset removal, and the residues' offset and gain over the span."""
+    codes = [code for code, _ in results]
+    residues = [residue for _, residue in results]
+    summary = measure.residue_summary(levels, residues, vref)
+    return {"code_error": measure.static_errors(codes, ideal)["code_error_lsb"],
+            "gain": summary["residue_gain_lsb"], "offset": summary["residue_offset_lsb"]}
+
+
+def set_plate_offset(word, weights, vref):
+    """Charge that the set cal plates take from the input common mode, as an input in LSB: every code's correction
+    times the common mode over VREF."""
+    main, cal_p, cal_n = measure.lsb_weights(weights)
+    codes = measure.word_codes(word)
+    return sum(measure.cal_value(code, cal_p[cap], cal_n[cap]) for cap, code in enumerate(codes)) * COMMON_MODE / vref
 
 
 def main():
@@ -48,10 +71,17 @@ def main():
     print(f"note: attenuation {blocks.attenuation({**corner, **nominal}):.4f}, "
           f"kT/C {blocks.ktc_noise({**corner, **nominal}) * 1e6:.1f} uV rms at the input")
 
+    print("note: set cal plates' sampled weight over driven weight "
+          + " ".join(f"{corner[f'cal_sample_{side}[{bit}]']:.4f}" for side in "pn" for bit in range(20)))
+
     # Mismatch seeds
     amplitude, cycles = spectrum.full_scale_sine(where["vref"], POINTS)
+    levels, ideal = measure.pattern(LEVELS, where["vref"])
+    converts = [f"convert {level:.6f}" for level in levels]
     program = model_sim.compile(where["dir"] / "model_build", fast=True)
     trimmed, untrimmed, conversions, cycles_run = [], [], 0, 0
+    patterns = {"trimmed": [], "untrimmed": []}
+    offsets = []
     for seed in range(1, arguments.seeds + 1):
         generator = numpy.random.default_rng(seed)
         die = blocks.array_parameters(blocks.deviate(capacitors, generator))
@@ -63,18 +93,28 @@ def main():
                               ["trim"])
         word = found["trim_out"]
         result = model_sim.run(program, folder / "sine", {**corner, **die, "comp_offset": offset, "seed": seed},
-                               [f"trim_in {word}", f"sine {amplitude:.6f} {cycles} {POINTS}",
-                                "trim_in 0", f"sine {amplitude:.6f} {cycles} {POINTS}"])
+                               [f"trim_in {word}", *converts, f"sine {amplitude:.6f} {cycles} {POINTS}",
+                                "trim_in 0", *converts, f"sine {amplitude:.6f} {cycles} {POINTS}"])
         codes = [code for code, _ in result["codes"]]
-        if len(codes) != 2 * POINTS:
-            raise measure.MeasureError(f"seed {seed}: {len(codes)} codes for {2 * POINTS} conversions")
-        trimmed.append(spectrum.sndr_db(codes[:POINTS], cycles))
-        untrimmed.append(spectrum.sndr_db(codes[POINTS:], cycles))
+        length = LEVELS + POINTS
+        if len(codes) != 2 * length:
+            raise measure.MeasureError(f"seed {seed}: {len(codes)} codes for {2 * length} conversions")
+        trimmed.append(spectrum.sndr_db(codes[LEVELS:length], cycles))
+        untrimmed.append(spectrum.sndr_db(codes[length + LEVELS:], cycles))
+        for name, start in (("trimmed", 0), ("untrimmed", length)):
+            patterns[name].append(pattern_figures(levels, ideal, result["codes"][start:start + LEVELS],
+                                                  where["vref"]))
+        offsets.append(set_plate_offset(word, blocks.weights_of(die), where["vref"]))
         conversions += len(codes)
         cycles_run += found["cycles"] + result["cycles"]
         walk = measure.trim_walk(*measure.lsb_weights(blocks.weights_of(die)))
         print(f"note: seed {seed}: trim codes C5 to C9 {measure.word_codes(word)}, computed {walk['codes']}, "
               f"SNDR {trimmed[-1]:.2f} dB trimmed, {untrimmed[-1]:.2f} dB untrimmed")
+        print(f"note: seed {seed}: pattern worst code {patterns['trimmed'][-1]['code_error']:.3f} LSB trimmed, "
+              f"{patterns['untrimmed'][-1]['code_error']:.3f} untrimmed; gain {patterns['trimmed'][-1]['gain']:+.3f} "
+              f"LSB of span trimmed, {patterns['untrimmed'][-1]['gain']:+.3f} untrimmed; residue offset moved by "
+              f"{patterns['trimmed'][-1]['offset'] - patterns['untrimmed'][-1]['offset']:+.3f} LSB, the set plates' "
+              f"share of the common mode {offsets[-1]:+.3f} LSB")
 
     # Spread over the seeds
     for name, values in (("sndr", trimmed), ("sndr_untrimmed", untrimmed)):
@@ -82,6 +122,23 @@ def main():
         print(f"{name}_median_db = {ordered[len(ordered) // 2]:.3f}")
         print(f"{name}_worst_db = {ordered[0]:.3f}")
         print(f"{name}_95_db = {percentile_reached(values, REACHED):.3f}")
+
+    # Pattern over the seeds, with and without the trim word
+    for name, suffix in (("trimmed", ""), ("untrimmed", "_untrimmed")):
+        misses = sum(figures["code_error"] > 1.0 for figures in patterns[name])
+        print(f"pattern_miss_share{suffix} = {misses / len(patterns[name]):.4f}")
+        print(f"gain_rms{suffix}_lsb = {rms([figures['gain'] for figures in patterns[name]]):.4f}")
+        print(f"note: {misses} of {len(patterns[name])} seeds {name} have a code of the pattern beyond 1 LSB after "
+              f"offset removal; worst gain {max(abs(figures['gain']) for figures in patterns[name]):.3f} LSB of span")
+    # Offset that the trim word adds, the set plates' common mode among it
+    # The set plates take half the summed correction from the input common mode, and the corrected DAC's
+    # mid-scale moves by as much, so what is left is the offset of the residues with and without the word.
+    moved = [trim['offset'] - plain['offset'] for trim, plain in zip(patterns["trimmed"], patterns["untrimmed"])]
+    print(f"trim_offset_typ_lsb = {sorted(abs(value) for value in moved)[len(moved) // 2]:.4f}")
+    print(f"trim_offset_worst_lsb = {max(abs(value) for value in moved):.4f}")
+    print(f"note: the set plates' share of the common mode, half the summed correction, {rms(offsets):.3f} LSB rms "
+          f"and {max(abs(value) for value in offsets):.3f} LSB worst; the residue offset moved by the trim word "
+          f"{rms(moved):.3f} LSB rms")
     elapsed = time.monotonic() - started
     print(f"note: {len(trimmed)} seeds, {conversions} conversions and {cycles_run} clock cycles of the model")
     print(f"conversions = {conversions}")

@@ -90,24 +90,35 @@ RESET_EDGES = 3
 
 
 def first_edge(reset_edges=RESET_EDGES):
-    """Rising edge of CLK that starts the first frame after RST_N is released."""
+    """First rising edge of CLK after RST_N is released."""
     return CLOCK_START + reset_edges * PERIOD
 
 
-def supplies_and_clock(reset_edges=RESET_EDGES):
+def first_frame(reset_edges=RESET_EDGES):
+    """Rising edge of CLK that starts the first frame: the first edge after release starts a whole cycle 15."""
+    return first_edge(reset_edges) + PERIOD
+
+
+def supplies_and_clock(reset_edges=RESET_EDGES, pulses=()):
     """Power-up: VDD and VREF ramp from 0 V through their source resistance, CLK runs, RST_N rises before edge 0.
 
     Every bench that runs the whole core starts from zero with uic, so it also shows the start-up of VCM and
     the bootstraps. RST_N stays low over several rising edges, since the cosimulated registers take their reset
-    on an edge, not on the level."""
+    on an edge, not on the level. pulses are later (fall, rise) times of RST_N, in seconds."""
     release = first_edge(reset_edges) - PERIOD / 2
+    points = [(0.0, "0"), (release, "0"), (release + 100e-12, "{vdd}")]
+    for fall, rise in pulses:
+        if not points[-1][0] < fall < rise:
+            raise BenchError(f"RST_N pulse from {fall:.4e} s to {rise:.4e} s is out of order")
+        points += [(fall, "{vdd}"), (fall + 100e-12, "0"), (rise, "0"), (rise + 100e-12, "{vdd}")]
+    reset = " ".join(f"{time:.6e} {level}" for time, level in points)
     return ["* Supplies ramping up through their source resistance",
             f"VDDS vdds 0 PWL(0 0 {RAMP:.6e} {{vdd}})", "RDDS vdds vdd 1", "CDDS vdd 0 1n",
             f"VREFS vrefs 0 PWL(0 0 {RAMP:.6e} {{vref}})", "RREFS vrefs vref 20", "CREFS vref 0 1n", "",
             "* Clock and reset with 100 ps edges",
             f"VCLK clks 0 PULSE(0 {{vdd}} {CLOCK_START - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
             "RCLK clks clk 50",
-            f"VRSTN rstns 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})", "RRSTN rstns rst_n 50", ""]
+            f"VRSTN rstns 0 PWL({reset})", "RRSTN rstns rst_n 50", ""]
 
 
 def bench_main(name, main):

@@ -208,3 +208,65 @@ now covers it.
      - Fault ``c9_column_on_c8`` (``tests/faults/c9_column_on_c8.patch``), which must fail ``sndr_trimmed`` on the
        model bench.
 
+
+Review of the gain-true trim
+============================
+
+The trim was found to make the eight-level pattern worse on some dies: C5 to C9 become multiples of the bottom
+group, while the input was sampled on the main plates alone, so the bottom group's share error stayed as gain. The
+set cal plates now sample the input with the main plates. A reading of that change gave the cases H1 to H6. Rows that
+come with power-down and the background mode are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - A background mode that takes conversion frames for its measurements leaves one held code in every 64, which
+       limits the SNDR to 22 dB at 100 kHz.
+     - serious
+     - A measurement frame only when the host grants it, and the background SNDR judged on uninterrupted
+       conversion.
+     - Not built yet: the background mode is listed in signoff/pending.
+   * - H2
+     - Power-down that leaves the logic clocked draws about 18 uW that no ngspice deck sees, since the cosimulated
+       logic draws nothing.
+     - moderate
+     - Gate the logic's clock with the kit's clock-gating cell, and take the logic's share from the flow's power
+       report.
+     - Not built yet: power-down is listed in signoff/pending.
+   * - H3
+     - A frame that restarts at cycle 0 after reset or trim mode raises SMP on a plate left at VSS, which lifts the
+       bootstrapped gate to 2.24 V at ff_hot.
+     - moderate
+     - The first edge after reset release starts a whole cycle 15 with RST on, and leaving a measurement enters
+       cycle 15; TRIM_IN and SEL are taken only at the end of a cycle 15.
+     - ``tb/logic_bench.sv`` cases ``frame_start_after_reset`` (RST_N at each of the 16 steps of a frame),
+       ``frame_start_after_trim_mode`` and ``every_frame_from_cycle_15``; bench ``mode_entry`` on transistors at
+       ff_hot (row ``mode_entry_gate_stress``, 1.65 V). Power-down's entry comes with power-down.
+   * - H4
+     - The off sampling switches of the clear cal plates leak from VINP alone, about 100 nA near full scale at ff,
+       125 C, which changes with the trim word.
+     - moderate
+     - Each switch is a stack of three devices with the outer pair on SEL, so a clear plate keeps two devices off,
+       and a dummy of the same stacks loads VINN.
+     - Row ``input_leakage`` at ff_hot and 1.08 V with the new devices; reported rows ``vinp_tracking_current``
+       and ``vinn_tracking_current`` at every corner.
+   * - H5
+     - A high-resistance VCM divider sits below its level, since the reset gates take charge from VCM every frame.
+     - minor
+     - Size the divider from the measured load.
+     - Not built yet: the low-power VCM is listed in signoff/pending.
+   * - H6
+     - If both sides' set plates sample VINP for a negative code, the input weight of the correction is zero while
+       the DAC weight is not.
+     - minor
+     - SELP is the magnitude bit with a positive sign, SELN the magnitude bit with a negative sign.
+     - ``tb/logic_bench.sv`` case ``sel_follows_sign``; bench ``cal_sample`` (every bit of both sides, row
+       ``cal_sample``); row ``trim_gain_change`` on transistors (sample 1 has negative codes, sample 2 positive)
+       and ``trim_gain_change_mixed`` (a word of both signs on the nominal die).

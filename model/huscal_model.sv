@@ -12,6 +12,8 @@ module huscal_model (
     input  logic [10:0] dn,
     input  logic [19:0] calp,
     input  logic [19:0] caln,
+    input  logic [19:0] selp,
+    input  logic [19:0] seln,
     input  real         vinp,
     input  real         vinn,
     output logic        dout
@@ -21,7 +23,7 @@ module huscal_model (
   localparam int  CAL = 20;
   localparam int  CHARGES = 5;
   localparam int  SCALARS = 12;
-  localparam int  SLOTS = SCALARS + 2 * MAIN + 2 * CAL + CHARGES;
+  localparam int  SLOTS = SCALARS + 2 * MAIN + 4 * CAL + CHARGES;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real KELVIN = 273.15;
   localparam int  NORMAL_SCALE = 1000000;
@@ -39,6 +41,10 @@ module huscal_model (
   real array_cal_p[0:CAL-1];
   real array_cal_n[0:CAL-1];
   real array_cx;
+
+  // huscal_cal_sw, sampling: each set plate's sampled weight over its driven weight
+  real cal_sample_p[0:CAL-1];
+  real cal_sample_n[0:CAL-1];
 
   // huscal_comp
   real comp_cin;
@@ -99,6 +105,8 @@ module huscal_model (
   logic [10:0] dn_was = 11'd0;
   logic [19:0] calp_was = 20'd0;
   logic [19:0] caln_was = 20'd0;
+  logic [19:0] selp_was = 20'd0;
+  logic [19:0] seln_was = 20'd0;
   real         vinp_was = 0.0;
   real         vinn_was = 0.0;
 
@@ -131,7 +139,9 @@ module huscal_model (
     if (slot < SCALARS + 2 * MAIN) return $sformatf("array_main_n[%0d]", slot - SCALARS - MAIN);
     if (slot < SCALARS + 2 * MAIN + CAL) return $sformatf("array_cal_p[%0d]", slot - SCALARS - 2 * MAIN);
     if (slot < SCALARS + 2 * MAIN + 2 * CAL) return $sformatf("array_cal_n[%0d]", slot - SCALARS - 2 * MAIN - CAL);
-    return $sformatf("comp_charge[%0d]", slot - SCALARS - 2 * MAIN - 2 * CAL);
+    if (slot < SCALARS + 2 * MAIN + 3 * CAL) return $sformatf("cal_sample_p[%0d]", slot - SCALARS - 2 * MAIN - 2 * CAL);
+    if (slot < SCALARS + 2 * MAIN + 4 * CAL) return $sformatf("cal_sample_n[%0d]", slot - SCALARS - 2 * MAIN - 3 * CAL);
+    return $sformatf("comp_charge[%0d]", slot - SCALARS - 2 * MAIN - 4 * CAL);
   endfunction
 
   task automatic store(input int slot, input real value);
@@ -153,7 +163,9 @@ module huscal_model (
         else if (slot < SCALARS + 2 * MAIN) array_main_n[slot - SCALARS - MAIN] = value;
         else if (slot < SCALARS + 2 * MAIN + CAL) array_cal_p[slot - SCALARS - 2 * MAIN] = value;
         else if (slot < SCALARS + 2 * MAIN + 2 * CAL) array_cal_n[slot - SCALARS - 2 * MAIN - CAL] = value;
-        else comp_charge[slot - SCALARS - 2 * MAIN - 2 * CAL] = value;
+        else if (slot < SCALARS + 2 * MAIN + 3 * CAL) cal_sample_p[slot - SCALARS - 2 * MAIN - 2 * CAL] = value;
+        else if (slot < SCALARS + 2 * MAIN + 4 * CAL) cal_sample_n[slot - SCALARS - 2 * MAIN - 3 * CAL] = value;
+        else comp_charge[slot - SCALARS - 2 * MAIN - 4 * CAL] = value;
     endcase
   endtask
 
@@ -219,6 +231,9 @@ module huscal_model (
     foreach (array_cal_p[b])
       if (array_cal_p[b] <= 0.0 || array_cal_n[b] <= 0.0)
         $fatal(1, "model parameters: cal weight %0d is not positive", b);
+    foreach (cal_sample_p[b])
+      if (cal_sample_p[b] < -2.0 || cal_sample_p[b] > 2.0 || cal_sample_n[b] < -2.0 || cal_sample_n[b] > 2.0)
+        $fatal(1, "model parameters: sampled weight ratio of cal bit %0d is beyond 2", b);
 
     // Derive the attenuation, the input gain and the kT/C spread
     // input_gain is how far XN - XP moves for one volt of differential input, which refers a residue to the input.
@@ -332,8 +347,16 @@ module huscal_model (
     else redrive(side, k, KEPT, 0.0, now);
   endtask
 
+  // Track VINP on a set cal plate while SMP is high, on both sides, and drive it from its bit otherwise
+  // The block run gives each set plate's sampled weight as a ratio to its driven weight, so the plate tracks that
+  // ratio of VINP and a slip in the sampling path moves the input weight alone.
   task automatic drive_cal(input int side, input int b, input real now);
-    redrive(side, MAIN + b, DRIVEN, level((side != 0) ? caln[b] : calp[b]), now);
+    logic selected;
+    real  ratio;
+    selected = (side != 0) ? seln[b] : selp[b];
+    ratio = (side != 0) ? cal_sample_n[b] : cal_sample_p[b];
+    if (smp && selected === 1'b1) redrive(side, MAIN + b, TRACKED, ratio * vinp, now);
+    else redrive(side, MAIN + b, DRIVEN, level((side != 0) ? caln[b] : calp[b]), now);
   endtask
 
   // Sum weight * voltage afresh from the plates, so that rounding does not build up over a long run
@@ -444,8 +467,13 @@ module huscal_model (
         main_p = dp ^ dp_was;
         main_n = dn ^ dn_was;
       end
-      cal_p = calp ^ calp_was;
-      cal_n = caln ^ caln_was;
+      if (smp !== smp_was || (smp && vinp != vinp_was)) begin
+        cal_p = '1;
+        cal_n = '1;
+      end else begin
+        cal_p = (calp ^ calp_was) | (selp ^ selp_was);
+        cal_n = (caln ^ caln_was) | (seln ^ seln_was);
+      end
       if ((main_p | main_n) !== 11'd0)
         for (int k = 0; k < MAIN; k++) begin
           if (main_p[k] !== 1'b0) drive_main(0, k, now);
@@ -471,6 +499,8 @@ module huscal_model (
     dn_was = dn;
     calp_was = calp;
     caln_was = caln;
+    selp_was = selp;
+    seln_was = seln;
     vinp_was = vinp;
     vinn_was = vinn;
     if (!loaded) return;
@@ -491,7 +521,7 @@ module huscal_model (
   // Update at every change of an input
   // The logic moves several inputs on one edge, and each of them updates the state at the same instant. A span of
   // zero moves no plate, so the order in which they land does not matter.
-  always @(smp or rst or hold or pre or clkc or dp or dn or calp or caln or vinp or vinn)
+  always @(smp or rst or hold or pre or clkc or dp or dn or calp or caln or selp or seln or vinp or vinn)
     refresh();
 
 endmodule

@@ -18,6 +18,8 @@ module huscal_logic #(
     output logic [10:0] dn,
     output logic [19:0] calp,
     output logic [19:0] caln,
+    output logic [19:0] selp,
+    output logic [19:0] seln,
     output logic [9:0]  data,
     output logic        dvalid,
     output logic [24:0] trim_out,
@@ -25,21 +27,48 @@ module huscal_logic #(
 );
 
   logic        meas;
+  logic        trimming;
   logic [2:0]  meas_sel;
   logic        meas_done;
   logic [5:0]  meas_diff;
   logic [24:0] trim_code;
   logic [24:0] frame_code;
   logic [24:0] cal_code;
+  logic        frame_start;
+  logic [19:0] selp_next, seln_next;
 
-  // Register TRIM_IN as each frame starts
-  // sar_ctrl holds PRE high in cycle 15 alone, so the codes change at edge 0. Every cal output stays low from edge 15
-  // until the MSB trial at edge 4, so a conversion never sees the codes change.
+  // Find the edge that ends cycle 15
+  // PRE and RST are both high in cycle 15 alone. In reset PRE is high with RST low, so the first frame after reset
+  // takes TRIM_IN at the end of its cycle 15 like any other.
+  assign frame_start = pre && rst;
+
+  // Decode each capacitor's sign into the side that samples
+  always_comb
+    for (int j = 0; j < 5; j++) begin
+      selp_next[4*j +: 4] = trim_in[5*j + 4] ? 4'd0 : trim_in[5*j +: 4];
+      seln_next[4*j +: 4] = trim_in[5*j + 4] ? trim_in[5*j +: 4] : 4'd0;
+    end
+
+  // Register TRIM_IN and SEL as each frame starts
+  // The codes change at edge 0. Every cal output stays low from edge 15 until the MSB trial at edge 4, so a
+  // conversion never sees the codes change, and SEL changes only as SMP rises. Trim mode and a measurement clear
+  // SEL at once, so that no cal plate samples in them, and SEL returns at the next frame start.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       frame_code <= 25'd0;
-    else if (pre)
-      frame_code <= trim_in;
+      selp       <= 20'd0;
+      seln       <= 20'd0;
+    end else begin
+      if (frame_start)
+        frame_code <= trim_in;
+      if (trimming || meas) begin
+        selp <= 20'd0;
+        seln <= 20'd0;
+      end else if (frame_start) begin
+        selp <= selp_next;
+        seln <= seln_next;
+      end
+    end
   end
 
   // Measure with the sequencer's codes, convert with TRIM_IN
@@ -88,7 +117,8 @@ module huscal_logic #(
       .meas_sel  (meas_sel),
       .cal_code  (trim_code),
       .trim_out  (trim_out),
-      .trim_done (trim_done)
+      .trim_done (trim_done),
+      .trimming  (trimming)
   );
 
 endmodule

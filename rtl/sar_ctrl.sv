@@ -29,6 +29,7 @@ module sar_ctrl (
   localparam int SETTLE_CYCLES = 32;
 
   logic       measuring;
+  logic       starting;
   logic [4:0] settle;
   logic [3:0] step;
   logic [2:0] select;
@@ -130,6 +131,9 @@ module sar_ctrl (
       // different common modes and half the change of the comparator's offset would stay in the code.
       step_next   = 4'd0;
       settle_next = settle - 5'd1;
+    end else if (starting) begin
+      // Run a whole cycle 15 with RST on before the first frame
+      step_next = 4'd15;
     end
 
     // Decode the measured capacitor and its lower group
@@ -233,11 +237,13 @@ module sar_ctrl (
   // Register every output
   // Hold RST low in reset
   // The X and K reset switches take their bootstrapped gate from a capacitor that charges only while RST is low. Held
-  // high from power-up it never charges and the switches stay open, so RST first rises at edge 0 of the first frame
-  // or at the first role of a measurement. The plates are precharged to VREF meanwhile.
+  // high from power-up it never charges and the switches stay open, so RST first rises at the first edge after
+  // reset, which starts a whole cycle 15 before the first frame, or at the first role of a measurement. The plates
+  // are precharged to VREF meanwhile.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       measuring        <= 1'b0;
+      starting         <= 1'b1;
       settle           <= 5'd0;
       step             <= 4'd15;
       select           <= 3'd0;
@@ -261,6 +267,7 @@ module sar_ctrl (
       meas_done        <= 1'b0;
     end else begin
       measuring        <= measuring_next;
+      starting         <= 1'b0;
       settle           <= settle_next;
       step             <= step_next;
       select           <= select_next;

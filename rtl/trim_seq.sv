@@ -13,7 +13,8 @@ module trim_seq #(
     output logic [2:0]  meas_sel,
     output logic [24:0] cal_code,
     output logic [24:0] trim_out,
-    output logic        trim_done
+    output logic        trim_done,
+    output logic        trimming
 );
 
   // Fixed-point scale
@@ -44,6 +45,7 @@ module trim_seq #(
   logic [24:0]             found;
   logic                    ready, rising, last_pair;
 
+  assign trimming  = mode;
   assign ready     = (elapsed == START_WIDTH'(START_CYCLES));
   assign rising    = mode && !mode_last;
   assign last_pair = (pair == PAIR_WIDTH'(PAIRS - 1));

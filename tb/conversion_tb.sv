@@ -26,8 +26,9 @@ module conversion_tb;
   always @(posedge clk) begin
     if (rst_n && frame_check) begin
       // Check the high phase
+      // The first edge after reset starts a cycle 15, so frame 0 starts at edge 2.
       #15;
-      cycle = (edges - 1) % 16;
+      cycle = (edges + 14) % 16;
       check_frame(smp == (cycle <= 3), $sformatf("smp %b in cycle %0d", smp, cycle));
       check_frame(rst == (cycle <= 2 || cycle == 15), $sformatf("rst %b in cycle %0d", rst, cycle));
       check_frame(pre == (cycle == 15), $sformatf("pre %b in cycle %0d", pre, cycle));
@@ -68,7 +69,7 @@ module conversion_tb;
     wait_dvalid(seen);
     first_dvalid_edge = edges;
     check(seen, "no dvalid after reset");
-    check(first_dvalid_edge == 16, $sformatf("first dvalid at edge %0d", first_dvalid_edge));
+    check(first_dvalid_edge == 17, $sformatf("first dvalid at edge %0d", first_dvalid_edge));
     check(data == 10'd700, $sformatf("first code %0d", data));
     end_case();
 

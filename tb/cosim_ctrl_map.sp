@@ -6,7 +6,7 @@
 * Supply-level pins
 vclk CLK 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 vrst RST_N 0 pwl(0 0 100n 0 100.1n {vdd})
-vmeas MEAS 0 pwl(0 0 4140n 0 4140.1n {vdd})
+vmeas MEAS 0 pwl(0 0 4202.5n 0 4202.6n {vdd})
 vsel2 MSEL2 0 {vdd}
 vsel1 MSEL1 0 0
 vsel0 MSEL0 0 0
@@ -48,9 +48,9 @@ bcal9 cal9 0 v = (1*(v(CALP16) - v(CALN16)) + 2*(v(CALP17) - v(CALN17)) + 4*(v(C
 * Conversions compare the DAC with vcode; the C9 measurement nulls at +5.5 cal LSB falling and -3.5 rising;
 * force_high and force_low override it for one frame each.
 * The nulls sit on half steps, so no trial meets a tie, and the role floors are +5 and -4.
-vcode code 0 pwl(0 700.5 1140n 700.5 1140.1n 345.5)
-vhigh force_high 0 pwl(0 0 2140n 0 2140.1n 1 3140n 1 3140.1n 0)
-vlow force_low 0 pwl(0 0 3140n 0 3140.1n 1 4140n 1 4140.1n 0)
+vcode code 0 pwl(0 700.5 1202.5n 700.5 1202.6n 345.5)
+vhigh force_high 0 pwl(0 0 2202.5n 0 2202.6n 1 3202.5n 1 3202.6n 0)
+vlow force_low 0 pwl(0 0 3202.5n 0 3202.6n 1 4202.5n 1 4202.6n 0)
 bresidue residue 0 v = v(MEAS) > {vdd/2} ? (v(DP10) > {vdd/2} ? -3.5 : 5.5) - v(cal9) : v(code) - v(dac)
 bdout DOUT 0 v = v(force_high) > 0.5 ? {vdd} : v(force_low) > 0.5 ? 0 : {vdd/2} * (1 + tanh(20 * v(residue)))
 
@@ -78,28 +78,30 @@ bcontrol_word control_word 0 v = (v(SMP) + 2*v(RST) + 4*v(HOLD) + 8*v(PRE) + 16*
 
 .control
 tran 100p 7400n
-meas tran data_700 find v(data_word) at=1110n
-meas tran dvalid_cycle15 find v(DVALID) at=1110n
-meas tran dp_700 find v(dp_word) at=1046n
-meas tran dn_700 find v(dn_word) at=1046n
-meas tran calp_700 find v(calp_word) at=1046n
-meas tran caln_700 find v(caln_word) at=1046n
-meas tran control_cycle14 find v(control_word) at=1046n
-meas tran control_cycle15 find v(control_word) at=1110n
-meas tran control_cycle2 find v(control_word) at=1296.25n
-meas tran control_cycle5_low find v(control_word) at=1515n
-meas tran data_345 find v(data_word) at=2110n
-meas tran dp_345 find v(dp_word) at=2046n
-meas tran calp_345 find v(calp_word) at=2046n
-meas tran caln_345 find v(caln_word) at=2046n
-meas tran data_high find v(data_word) at=3110n
-meas tran data_low find v(data_word) at=4110n
-meas tran raw_a find v(raw_a_word) at=7237.5n
-meas tran raw_b find v(raw_b_word) at=7237.5n
-meas tran meas_diff find v(diff_word) at=7237.5n
-meas tran meas_code find v(code_word) at=7237.5n
-meas tran meas_done find v(MDONE) at=7237.5n
-meas tran clock_to_dvalid trig v(CLK) val=0.6 rise=18 targ v(DVALID) val=0.6 rise=1
+meas tran data_700 find v(data_word) at=1172.5n
+meas tran dvalid_cycle15 find v(DVALID) at=1172.5n
+meas tran dp_700 find v(dp_word) at=1108.5n
+meas tran dn_700 find v(dn_word) at=1108.5n
+meas tran calp_700 find v(calp_word) at=1108.5n
+meas tran caln_700 find v(caln_word) at=1108.5n
+meas tran control_cycle14 find v(control_word) at=1108.5n
+meas tran control_cycle15 find v(control_word) at=1172.5n
+meas tran control_cycle2 find v(control_word) at=1358.75n
+meas tran control_cycle5_low find v(control_word) at=1577.5n
+meas tran control_reset find v(control_word) at=120n
+meas tran control_start find v(control_word) at=190n
+meas tran data_345 find v(data_word) at=2172.5n
+meas tran dp_345 find v(dp_word) at=2108.5n
+meas tran calp_345 find v(calp_word) at=2108.5n
+meas tran caln_345 find v(caln_word) at=2108.5n
+meas tran data_high find v(data_word) at=3172.5n
+meas tran data_low find v(data_word) at=4172.5n
+meas tran raw_a find v(raw_a_word) at=7300n
+meas tran raw_b find v(raw_b_word) at=7300n
+meas tran meas_diff find v(diff_word) at=7300n
+meas tran meas_code find v(code_word) at=7300n
+meas tran meas_done find v(MDONE) at=7300n
+meas tran clock_to_dvalid trig v(CLK) val=0.6 rise=19 targ v(DVALID) val=0.6 rise=1
 let clock_to_dvalid_ns = clock_to_dvalid * 1e9
 print clock_to_dvalid_ns
 quit

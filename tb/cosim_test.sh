@@ -68,7 +68,28 @@ near() {
 # and C6 -5. TRIM_OUT stays low through the trim and then reads the same codes in sign-magnitude (C5 3, C6 21, C7 9,
 # C8 28, C9 15). TRIM_DONE rises at edge 4159 after reset, 260.09 us: the first role starts at edge 161 and the 80
 # pairs take 3996 cycles. Conversions then resume with TRIM_MODE still high.
+# The first edge after reset starts a cycle 15 with RST and PRE (10), so frame 0 starts at the second edge. SELP and
+# SELN hold the magnitudes of the positive and the negative codes, as CALP and CALN do in a conversion. The inverted
+# word reaches them only at the next frame start, with SELP 12448 (C6 +10, C8 +3) and SELN 1548 (C5 -12, C7 -6),
+# and C9 at -0 sets neither side. Trim mode holds both at 0, after TRIM_DONE too.
 if run_deck cosim_map; then
+    near control_reset 8
+    near control_start 10
+    near dp_start 0
+    near selp_reset 0
+    near seln_reset 0
+    near selp_start 0
+    near seln_start 0
+    near selp_700 985347
+    near seln_700 49232
+    near selp_after_change 985347
+    near seln_after_change 49232
+    near selp_inverted 12448
+    near seln_inverted 1548
+    near selp_running 0
+    near seln_running 0
+    near selp_after_trim 0
+    near seln_after_trim 0
     near data_700 700
     near dvalid_cycle15 1.2
     near dp_700 1400
@@ -105,6 +126,8 @@ fi
 # as a 5-bit word), a difference of -9 (55 as a 6-bit word) and the code -4.5 rounded away from zero to -5 (21 in
 # sign-magnitude).
 if run_deck cosim_ctrl_map; then
+    near control_reset 8
+    near control_start 10
     near data_700 700
     near dvalid_cycle15 1.2
     near dp_700 1400

@@ -49,8 +49,9 @@ module drive_rule_tb;
 
   always @(posedge clk) begin
     if (rst_n && rule_check) begin
+      // Count frames from edge 2, since the first edge after reset starts a cycle 15
       #15;
-      cycle = (edges - 1) % 16;
+      cycle = (edges + 14) % 16;
       check_arrays();
       check_sampling();
       #31.25;

@@ -8,6 +8,9 @@ module logic_bench;
   localparam real VREF = 1.0;
   localparam real COMMON_MODE = 0.5;
   localparam real CAL_STEP = 0.243;
+  localparam real CAL_SAMPLE = 1.0;
+  localparam real ARRAY_CX = 2.2e-12;
+  localparam real COMP_CIN = 0.057e-12;
   localparam int  PAIRS = 16;
   localparam int  START_CYCLES = 160;
   localparam int  MEASUREMENTS = 5 * PAIRS;
@@ -23,6 +26,7 @@ module logic_bench;
   logic        smp, rst, hold, pre, clkc;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
+  logic [19:0] selp, seln;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;
@@ -45,6 +49,8 @@ module logic_bench;
       .dn   (dn),
       .calp (calp),
       .caln (caln),
+      .selp (selp),
+      .seln (seln),
       .vinp (vinp),
       .vinn (vinn),
       .dout (dout)
@@ -106,8 +112,9 @@ module logic_bench;
   end
 
   // Frame position and shape
-  // cycle follows PRE, which sar_ctrl raises in cycle 15 alone. shape holds {SMP, RST, HOLD, PRE} as each of the
-  // last 16 cycles left them, read at the rising edge before the logic moves.
+  // cycle follows PRE with RST, which sar_ctrl raises together in cycle 15 alone. PRE without RST is the reset
+  // state, which the first edge leaves for a cycle 15. shape holds {SMP, RST, HOLD, PRE} as each of the last 16
+  // cycles left them, read at the rising edge before the logic moves.
   int         cycle = 15;
   logic [3:0] shape[0:15];
 
@@ -115,7 +122,7 @@ module logic_bench;
     foreach (shape[i]) shape[i] = 4'd0;
 
   always @(posedge clk) begin
-    cycle = pre ? 0 : cycle + 1;
+    cycle = (pre && rst) ? 0 : pre ? 15 : cycle + 1;
     for (int i = 15; i > 0; i--)
       shape[i] = shape[i - 1];
     shape[0] = {smp, rst, hold, pre};
@@ -134,6 +141,35 @@ module logic_bench;
     end
     return shape[15][0] === 1'b1;
   endfunction
+
+  // Check that every frame starts from a whole cycle 15
+  // Outputs move only at a rising edge or at RST_N, so a cycle is read at its falling edge and again at the rising
+  // edge that ends it, before the logic moves. bad_rises counts the SMP rises that follow any other cycle.
+  int   smp_rises = 0;
+  int   bad_rises = 0;
+  bit   idle_middle = 1'b0;
+  bit   idle_cycle = 1'b0;
+  logic smp_before = 1'b0;
+
+  function automatic bit idle_state();
+    return pre === 1'b1 && rst === 1'b1 && smp === 1'b0 && hold === 1'b0 && dp === 11'd0 && calp === 20'd0
+           && caln === 20'd0;
+  endfunction
+
+  always @(posedge clk)
+    idle_cycle = idle_middle && idle_state();
+
+  always @(negedge clk) begin
+    idle_middle = idle_state();
+    if (smp === 1'b1 && smp_before !== 1'b1) begin
+      smp_rises++;
+      if (!idle_cycle) begin
+        bad_rises++;
+        $display("  SMP rose at cycle %0d without a whole cycle 15 before it", cycles);
+      end
+    end
+    smp_before = smp;
+  end
 
   // Record what the engine measures
   int measurements = 0;
@@ -196,8 +232,8 @@ module logic_bench;
     $fdisplay(file, "vref %.17g", VREF);
     $fdisplay(file, "temp %.17g", die_warm ? 27.0 : -273.149999999);
     $fdisplay(file, "vcm 0.72");
-    $fdisplay(file, "array_cx 2.2e-12");
-    $fdisplay(file, "comp_cin 0.057e-12");
+    $fdisplay(file, "array_cx %.17g", ARRAY_CX);
+    $fdisplay(file, "comp_cin %.17g", COMP_CIN);
     $fdisplay(file, "comp_offset %.17g", die_offset);
     $fdisplay(file, "comp_noise %.17g", die_noise);
     $fdisplay(file, "comp_delay 2.6e-9");
@@ -212,6 +248,10 @@ module logic_bench;
     for (int b = 0; b < 20; b++) begin
       $fdisplay(file, "array_cal_p[%0d] %.17g", b, cal_weight(b));
       $fdisplay(file, "array_cal_n[%0d] %.17g", b, cal_weight(b));
+    end
+    for (int b = 0; b < 20; b++) begin
+      $fdisplay(file, "cal_sample_p[%0d] %.17g", b, CAL_SAMPLE);
+      $fdisplay(file, "cal_sample_n[%0d] %.17g", b, CAL_SAMPLE);
     end
     for (int point = 0; point < 5; point++)
       $fdisplay(file, "comp_charge[%0d] 0.0", point);
@@ -273,11 +313,13 @@ module logic_bench;
     check(code == expected, $sformatf("code %0d for %s, expected %0d", code, label, expected));
   endtask
 
-  // Code that a die without offset or noise gives with a trim word
+  // Code that a die without noise gives with a trim word and a decision threshold on the plate sums
   // Each kept main bit takes its P and N weights off XN - XP. A cal code takes its P bits off as well, or gives its
-  // N bits back, while its capacitor's bit is set. The input moves XN - XP through the main arrays alone.
-  function automatic int reference_code(input real differential, input logic [24:0] word);
-    real total_p, total_n, sampled, kept, trial, cal;
+  // N bits back, while its capacitor's bit is set. The input moves XN - XP through the main arrays and through the
+  // set cal plates, which sample VINP: a positive code's P plates add to the sampled charge as they add to the DAC,
+  // and a negative code's N plates take from it.
+  function automatic int reference_code(input real differential, input logic [24:0] word, input real threshold);
+    real total_p, total_n, sampled, kept, trial, cal, vinp_level;
     int  code;
     total_p = 0.0;
     total_n = 0.0;
@@ -285,8 +327,12 @@ module logic_bench;
       total_p += main_weight(1'b0, k);
       total_n += main_weight(1'b1, k);
     end
-    sampled = total_p * (COMMON_MODE + differential / 2.0) - total_n * (COMMON_MODE - differential / 2.0)
-              + total_n * VREF;
+    vinp_level = COMMON_MODE + differential / 2.0;
+    sampled = total_p * vinp_level - total_n * (COMMON_MODE - differential / 2.0) + total_n * VREF;
+    for (int j = 0; j < 5; j++)
+      for (int b = 0; b < 4; b++)
+        if (word[5*j + b])
+          sampled += (word[5*j + 4] ? -1.0 : 1.0) * CAL_SAMPLE * cal_weight(4*j + b) * vinp_level;
     kept = 0.0;
     code = 0;
     for (int k = 10; k >= 1; k--) begin
@@ -298,12 +344,17 @@ module logic_bench;
       if (k >= 6 && word[5 * (k - 6) + 4])
         cal = -cal;
       trial = kept + main_weight(1'b0, k) + main_weight(1'b1, k) + cal;
-      if (sampled - VREF * trial > 0.0) begin
+      if (sampled - VREF * trial > threshold) begin
         kept = trial;
         code += 1 << (k - 1);
       end
     end
     return code;
+  endfunction
+
+  // Comparator offset of the die on the plate sums, which X sees through the attenuation
+  function automatic real offset_threshold();
+    return die_offset * (ARRAY_CX + COMP_CIN) / ARRAY_CX;
   endfunction
 
   // Trim walk computed from the die's weights
@@ -596,8 +647,8 @@ module logic_bench;
     old_word = {trim_bits(-7), trim_bits(0), trim_bits(5), trim_bits(0), trim_bits(3)};
     new_word = {trim_bits(15), trim_bits(-9), trim_bits(0), trim_bits(-11), trim_bits(0)};
     level = code_centre(700);
-    old_code = reference_code(level, old_word);
-    new_code = reference_code(level, new_word);
+    old_code = reference_code(level, old_word, 0.0);
+    new_code = reference_code(level, new_word, 0.0);
     $display("  input at the centre of code 700, %0d with the old codes, %0d with the new", old_code, new_code);
     check(old_code != new_code, "the two words give the same code");
 
@@ -660,9 +711,329 @@ module logic_bench;
     end_case();
   endtask
 
+  // Sampling selects
+
+  // Expect SELP to carry the magnitudes of the positive codes and SELN those of the negative ones
+  function automatic logic [19:0] wanted_select(input logic [24:0] word, input bit negative_side);
+    logic [19:0] wanted = 20'd0;
+    int          value;
+    for (int j = 0; j < 5; j++) begin
+      value = trim_value(word[5*j +: 5]);
+      if (!negative_side && value > 0) wanted[4*j +: 4] = 4'(value);
+      if (negative_side && value < 0) wanted[4*j +: 4] = 4'(-value);
+    end
+    return wanted;
+  endfunction
+
+  function automatic bit select_is(input logic [24:0] word);
+    return selp === wanted_select(word, 1'b0) && seln === wanted_select(word, 1'b1);
+  endfunction
+
+  function automatic string select_text();
+    return $sformatf("SELP %h SELN %h", selp, seln);
+  endfunction
+
+  // Codes of one capacitor, the cycles in which TRIM_IN changes, and points of a measurement
+  int select_codes[6] = '{15, -15, 5, -10, 10, -5};
+  int change_cycles[7] = '{6, 15, 0, 2, 9, 14, 4};
+  int leave_points[10] = '{0, 1, 5, 31, 33, 35, 37, 40, 43, 46};
+
+  // Change TRIM_IN in one cycle and follow SEL to the next frame start and through its tracking
+  // SEL keeps the old word up to the edge that ends cycle 15, and has the new one as SMP rises there.
+  task automatic change_select(input logic [24:0] word, input int change_cycle, output int misses);
+    logic [24:0] old_word;
+    bit          started;
+    int          waited;
+    misses = 0;
+    old_word = trim_in;
+    wait_cycle(change_cycle);
+    trim_in = word;
+    started = 1'b0;
+    waited = 0;
+    do begin
+      @(negedge clk);
+      waited++;
+      if (cycle == 0) started = 1'b1;
+      if (!select_is(started ? word : old_word)) begin
+        misses++;
+        if (misses == 1)
+          $display("  TRIM_IN %h from cycle %0d: %s in cycle %0d, expected word %h", word, change_cycle,
+                   select_text(), cycle, started ? word : old_word);
+      end
+      if (started && cycle == 0 && smp !== 1'b1) misses++;
+    end while (!(started && cycle == 4) && waited < FRAME_BOUND);
+    if (!started) misses++;
+  endtask
+
+  // Keep the words in a fixed array
+  // Icarus 13 stops with a segmentation fault on a queue in an automatic task.
+  task automatic sel_follows_sign();
+    logic [24:0] words[0:32];
+    logic [24:0] word;
+    int          count;
+    int          misses;
+    int          failed_words;
+
+    begin_case("sel_follows_sign");
+    ideal_die();
+    load_die(case_name);
+    trim_in = 25'd0;
+
+    // Set one capacitor at a time, then every capacitor with both signs and a negative zero
+    count = 0;
+    for (int j = 0; j < 5; j++)
+      foreach (select_codes[n]) begin
+        word = 25'd0;
+        word[5*j +: 5] = trim_bits(select_codes[n]);
+        words[count] = word;
+        count++;
+      end
+    words[count] = {trim_bits(-9), trim_bits(6), 5'b1_0000, trim_bits(3), trim_bits(-12)};
+    words[count + 1] = {trim_bits(7), trim_bits(-11), trim_bits(14), trim_bits(-1), trim_bits(2)};
+    words[count + 2] = 25'd0;
+    count += 3;
+
+    failed_words = 0;
+    for (int n = 0; n < count; n++) begin
+      change_select(words[n], change_cycles[n % 7], misses);
+      if (misses != 0) failed_words++;
+    end
+    $display("  %0d words, each changed in a cycle of a running frame, %0d with SEL off", count, failed_words);
+    check(failed_words == 0, $sformatf("SEL off for %0d of %0d words", failed_words, count));
+    end_case();
+  endtask
+
+  // Hold SEL at 0 from three edges after TRIM_MODE rises, through the start-up wait, every pair and the
+  // conversions after TRIM_DONE, and take it back at the first frame start after TRIM_MODE falls
+  // The synchroniser's two flops and the SEL register take the three edges.
+  task automatic sel_clear_through_trim();
+    logic [24:0] word;
+    int          watched, waiting, measuring, between, after_done, set_cycles, waited;
+    bit          finished;
+
+    begin_case("sel_clear_through_trim");
+    measured_die(21);
+    mixed_errors();
+    load_die(case_name);
+    word = {trim_bits(-9), trim_bits(6), trim_bits(-3), trim_bits(11), trim_bits(-7)};
+    trim_in = word;
+    wait_cycle(2);
+    check(select_is(word), $sformatf("%s before the trim", select_text()));
+
+    measurements = 0;
+    trim_mode = 1'b1;
+    repeat (3) @(negedge clk);
+    watched = 0;
+    waiting = 0;
+    measuring = 0;
+    between = 0;
+    after_done = 0;
+    set_cycles = 0;
+    waited = 0;
+    while (waited < TRIM_BOUND && after_done < 100) begin
+      @(negedge clk);
+      waited++;
+      watched++;
+      if (measurements == 0) waiting++;
+      if (control.meas) measuring++;
+      if (control.sequencer.running && !control.meas && measurements > 0) between++;
+      if (trim_done) after_done++;
+      if (selp !== 20'd0 || seln !== 20'd0) begin
+        set_cycles++;
+        if (set_cycles == 1)
+          $display("  %s at cycle %0d with TRIM_MODE high", select_text(), cycles);
+      end
+    end
+    finished = trim_done;
+    $display("  %0d cycles watched: %0d in the start-up wait, %0d measuring, %0d between pairs, %0d after TRIM_DONE",
+             watched, waiting, measuring, between, after_done);
+    check(finished, $sformatf("no TRIM_DONE within %0d cycles", TRIM_BOUND));
+    check(measurements == MEASUREMENTS, $sformatf("%0d measurements, expected %0d", measurements, MEASUREMENTS));
+    check(waiting > 100 && between > 0, "the watch missed the start-up wait or the gaps between pairs");
+    check(set_cycles == 0, $sformatf("SEL set in %0d cycles with TRIM_MODE high", set_cycles));
+
+    // Take the word back at the next frame start
+    trim_mode = 1'b0;
+    repeat (3) @(negedge clk);
+    check(selp === 20'd0 && seln === 20'd0, $sformatf("%s before a frame start", select_text()));
+    while (cycle != 0 && waited < TRIM_BOUND + 3 * FRAME_BOUND) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(cycle == 0 && smp && select_is(word), $sformatf("%s as SMP rose after TRIM_MODE fell", select_text()));
+    trim_in = 25'd0;
+    end_case();
+  endtask
+
+  // Frame starts
+
+  // Wait for the next SMP rise and check the cycle before it
+  // edges is the number of falling edges to the rise, so that a start one cycle late shows.
+  task automatic frame_start(input string label, output int edges);
+    int rises;
+    int bad;
+    rises = smp_rises;
+    bad = bad_rises;
+    edges = 0;
+    while (smp_rises == rises && edges < 3 * FRAME_BOUND) begin
+      @(negedge clk);
+      edges++;
+    end
+    check(smp_rises > rises, $sformatf("no SMP rise %s", label));
+    check(bad_rises == bad, $sformatf("SMP rose %s without a whole cycle 15 before it", label));
+  endtask
+
+  // Check the reset levels, release RST_N at a falling edge and check the first frame and its code
+  // The reset state holds PRE with RST low, so that the reset switches' bootstrap charges. The first edge then
+  // gives a whole cycle 15 and the second raises SMP.
+  task automatic release_reset(input logic [24:0] word, input real level, input string label);
+    int edges;
+    int code;
+    bit seen;
+    check(smp === 1'b0 && rst === 1'b0 && hold === 1'b0 && pre === 1'b1 && clkc === 1'b0 && dp === 11'd0
+          && dn === 11'h7ff && calp === 20'd0 && caln === 20'd0 && selp === 20'd0 && seln === 20'd0
+          && dvalid === 1'b0, $sformatf("outputs not at their reset levels %s", label));
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+    #1;
+    check(pre === 1'b1 && rst === 1'b0 && smp === 1'b0, $sformatf("RST or SMP high before the first edge %s", label));
+    frame_start(label, edges);
+    check(edges == 2, $sformatf("SMP rose at falling edge %0d after the release %s, expected 2", edges, label));
+    wait_dvalid(seen);
+    code = seen ? int'(data) : -1;
+    $display("  %s: SMP at falling edge %0d, code %0d", label, edges, code);
+    check(seen && whole_frame(), $sformatf("no whole frame %s", label));
+    check(code == reference_code(level, word, 0.0), $sformatf("code %0d %s, expected %0d", code, label,
+                                                             reference_code(level, word, 0.0)));
+  endtask
+
+  task automatic frame_start_after_reset();
+    logic [24:0] word;
+    real         level;
+
+    begin_case("frame_start_after_reset");
+    ideal_die();
+    word = {trim_bits(11), trim_bits(-6), trim_bits(0), trim_bits(-13), trim_bits(4)};
+    trim_in = word;
+    load_die(case_name);
+    rst_n = 1'b0;
+    #1;
+    level = code_centre(612);
+    apply_input(level);
+    release_reset(word, level, "after the first reset");
+
+    // Assert RST_N in each step of a running frame
+    for (int step = 0; step < 16; step++) begin
+      wait_cycle(step);
+      #3;
+      rst_n = 1'b0;
+      #1;
+      level = code_centre(40 + 61 * step);
+      apply_input(level);
+      release_reset(word, level, $sformatf("after a reset in cycle %0d", step));
+    end
+    trim_in = 25'd0;
+    end_case();
+  endtask
+
+  // Drop TRIM_MODE and check the next frame's start, its SEL and its code
+  task automatic leave_trim(input logic [24:0] word, input real level, input string label);
+    int edges;
+    int code;
+    bit seen;
+    apply_input(level);
+    trim_mode = 1'b0;
+    frame_start(label, edges);
+    check(select_is(word), $sformatf("%s as SMP rose %s", select_text(), label));
+    wait_dvalid(seen);
+    code = seen ? int'(data) : -1;
+    $display("  %s: SMP at falling edge %0d, code %0d", label, edges, code);
+    check(seen && whole_frame(), $sformatf("no whole frame %s", label));
+    check(code == reference_code(level, word, 0.0), $sformatf("code %0d %s, expected %0d", code, label,
+                                                             reference_code(level, word, 0.0)));
+    repeat (4) @(negedge clk);
+  endtask
+
+  // Drop TRIM_MODE at points of C5's first measurement, at its end, between two pairs and after a whole trim
+  // Role A's preset holds for 32 cycles from the first edge after meas rises, its search follows, and role B's
+  // preset and search take the next eight steps each.
+  task automatic frame_start_after_trim_mode();
+    logic [24:0] word;
+    int          waited;
+    int          edges;
+    bit          finished;
+
+    begin_case("frame_start_after_trim_mode");
+    ideal_die();
+    load_die(case_name);
+    word = {trim_bits(-4), trim_bits(9), trim_bits(-15), trim_bits(2), trim_bits(-8)};
+    trim_in = word;
+
+    foreach (leave_points[n]) begin
+      trim_mode = 1'b1;
+      wait_measuring(0);
+      repeat (leave_points[n]) @(negedge clk);
+      check(control.meas, $sformatf("the measurement ended before cycle %0d of it", leave_points[n]));
+      leave_trim(word, code_centre(100 + 90 * n), $sformatf("after TRIM_MODE fell %0d cycles into a measurement",
+                                                            leave_points[n]));
+    end
+
+    // Drop it as the measurement holds its result
+    trim_mode = 1'b1;
+    wait_measuring(0);
+    waited = 0;
+    while (!control.meas_done && waited < FRAME_BOUND * 4) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(control.meas_done, "the measurement never finished");
+    leave_trim(word, code_centre(901), "after TRIM_MODE fell at the end of a measurement");
+
+    // Drop it in the gap between two pairs
+    trim_mode = 1'b1;
+    wait_measuring(0);
+    waited = 0;
+    while (control.meas && waited < FRAME_BOUND * 4) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(!control.meas && control.sequencer.running, "no gap between two pairs");
+    leave_trim(word, code_centre(77), "after TRIM_MODE fell between two pairs");
+
+    // Finish a trim, convert with TRIM_MODE still high, then drop it
+    measurements = 0;
+    trim_mode = 1'b1;
+    finish_trim(finished);
+    frame_start("after TRIM_DONE", edges);
+    check(selp === 20'd0 && seln === 20'd0, $sformatf("%s after TRIM_DONE with TRIM_MODE high", select_text()));
+    wait_cycle(9);
+    leave_trim(word, code_centre(345), "after TRIM_MODE fell after a whole trim");
+    trim_in = 25'd0;
+    end_case();
+  endtask
+
+  // Check every SMP rise of the bench
+  task automatic every_frame_from_cycle_15();
+    begin_case("every_frame_from_cycle_15");
+    $display("  %0d SMP rises in the bench, %0d without a whole cycle 15 before them", smp_rises, bad_rises);
+    check(smp_rises > 100, $sformatf("only %0d SMP rises", smp_rises));
+    check(bad_rises == 0, $sformatf("%0d SMP rises without a whole cycle 15 before them", bad_rises));
+    end_case();
+  endtask
+
   // Run the cases
-  int code;
-  bit whole;
+  int  code;
+  int  expected;
+  bit  whole;
+  real end_inputs[4];
+
+  initial begin
+    end_inputs[0] = code_centre(0);
+    end_inputs[1] = code_centre(1023);
+    end_inputs[2] = code_centre(0) - 16.0 * VREF / 512.0;
+    end_inputs[3] = code_centre(1023) + 16.0 * VREF / 512.0;
+  end
 
   initial begin
     $display("logic bench: huscal_logic with PAIRS %0d and START_CYCLES %0d around huscal_model", PAIRS,
@@ -712,19 +1083,30 @@ module logic_bench;
     trim_mode_rises_again();
 
     // Ends of the range on a trimmed die
+    // The set cal plates sample VINP's common mode too, so the centres of the end codes give the codes that the
+    // die's weights, its trim word and its comparator offset give, and inputs beyond the ends give the end codes.
     begin_case("ends_of_range");
     measured_die(16);
     mixed_errors();
     trim_die();
     trim_in = trim_out;
-    convert(code_centre(0), code, whole);
-    $display("  centre of code 0 gave %0d", code);
-    check(whole && code == 0, $sformatf("code %0d at the centre of code 0", code));
-    convert(code_centre(1023), code, whole);
-    $display("  centre of code 1023 gave %0d", code);
-    check(whole && code == 1023, $sformatf("code %0d at the centre of code 1023", code));
+    foreach (end_inputs[n]) begin
+      convert(end_inputs[n], code, whole);
+      expected = reference_code(end_inputs[n], trim_in, offset_threshold());
+      if (n >= 2) expected = (end_inputs[n] < 0.0) ? 0 : 1023;
+      $display("  input %+.6f V gave %0d, expected %0d", end_inputs[n], code, expected);
+      check(whole && code == expected, $sformatf("code %0d at %+.6f V, expected %0d", code, end_inputs[n],
+                                                 expected));
+    end
     trim_in = 25'd0;
     end_case();
+
+    // SEL and frame starts
+    sel_follows_sign();
+    sel_clear_through_trim();
+    frame_start_after_reset();
+    frame_start_after_trim_mode();
+    every_frame_from_cycle_15();
 
     $display("bench done: %0d cases, %0d failed, %0d clock cycles", cases, failed_cases, cycles);
     $finish;

@@ -10,6 +10,7 @@
   logic        smp, rst, hold, pre, clkc;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
+  logic [19:0] selp, seln;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;

@@ -21,6 +21,7 @@ module model_run;
   logic        smp, rst, hold, pre, clkc;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
+  logic [19:0] selp, seln;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;
@@ -40,6 +41,8 @@ module model_run;
       .dn   (dn),
       .calp (calp),
       .caln (caln),
+      .selp (selp),
+      .seln (seln),
       .vinp (vinp),
       .vinn (vinn),
       .dout (dout)

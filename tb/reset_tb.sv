@@ -7,8 +7,9 @@ module reset_tb;
   `include "logic_harness.svh"
 
   // Gather every output bit
-  localparam int OUTPUT_BITS = 104;
-  wire [OUTPUT_BITS-1:0] outputs = {trim_done, trim_out, dvalid, data, caln, calp, dn, dp, clkc, pre, hold, rst, smp};
+  localparam int OUTPUT_BITS = 144;
+  wire [OUTPUT_BITS-1:0] outputs = {seln, selp, trim_done, trim_out, dvalid, data, caln, calp, dn, dp, clkc, pre, hold,
+                                    rst, smp};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;
   int samples = 0;

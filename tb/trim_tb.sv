@@ -39,14 +39,19 @@ module trim_tb;
   end
 
   // Take each pair's difference where the sequencer takes it
+  // Count a DVALID in the trim only when a measurement was already asked for at the edge that raised it. A frame
+  // may still end at the edge that raises meas, one edge before sar_ctrl enters the measurement.
+  bit asked;
+
   always @(posedge clk) begin
+    asked = measurements > 0;
     if (rst_n && trim_mode && dut.meas && dut.meas_done && dut.meas_sel < 3'd5) begin
       if (taken[dut.meas_sel] < PAIRS)
         diffs[PAIRS * dut.meas_sel + taken[dut.meas_sel]] = $signed(dut.meas_diff);
       taken[dut.meas_sel]++;
     end
     #1;
-    if (dvalid && measurements > 0 && !trim_done && trim_mode)
+    if (dvalid && asked && !trim_done && trim_mode)
       dvalid_in_trim++;
   end
 
@@ -500,7 +505,8 @@ module trim_tb;
     end_case();
 
     // Reset in the middle of a conversion
-    // Every output clears at once, before the next clock edge, and the first data word ends a whole frame.
+    // Every output clears at once, before the next clock edge. The first edge after the release starts a cycle 15,
+    // and the first data word ends the whole frame after it at edge 17.
     begin_case("reset_mid_conversion");
     trim_mode = 1'b0;
     clear_model();
@@ -520,7 +526,7 @@ module trim_tb;
     rst_n = 1'b1;
     apply_input(code_centre(222));
     wait_dvalid(seen);
-    check(seen && edges == 16, $sformatf("first DVALID at edge %0d after the reset", edges));
+    check(seen && edges == 17, $sformatf("first DVALID at edge %0d after the reset", edges));
     check(data == 10'd222, $sformatf("first code %0d after the reset, expected 222", data));
     check(!trim_done && trim_out == 25'd0, "trim results back after the reset");
     $display("  first code %0d at edge %0d after the reset", data, edges);

@@ -142,3 +142,28 @@ def test_word_codes_sign_magnitude():
     assert measure.word_codes(word) == [3, -5, 0, 0, -15]
     with pytest.raises(measure.MeasureError):
         measure.word_codes(1 << 25)
+
+
+CAL_BITS_LSB = [[0.25, 0.5, 1.0, 2.0]] * 5
+
+
+def test_trim_staircase_known_answer():
+    # C9 one LSB heavier is a step at mid-scale less its share of the ramp
+    word = measure.trim_bits(4) << 20
+    steps = measure.trim_staircase(word, [64, 960], [-0.875, 0.875], CAL_BITS_LSB, CAL_BITS_LSB)
+    assert steps == pytest.approx([-0.0625, 0.0625])
+
+    # C5 is code bit 5, and a negative code takes the N array's weights
+    heavier = [[0.5, 1.0, 2.0, 4.0]] * 5
+    word = measure.trim_bits(-2)
+    steps = measure.trim_staircase(word, [32, 0], [-0.9375, -1.0], CAL_BITS_LSB, heavier)
+    assert steps == pytest.approx([-1.0 + 32 / 1024, 0.0])
+
+
+def test_trim_staircase_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_staircase(0, [64, 960], [0.1], CAL_BITS_LSB, CAL_BITS_LSB)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_staircase(0, [1024], [0.99], CAL_BITS_LSB, CAL_BITS_LSB)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_staircase(1 << 25, [64], [0.1], CAL_BITS_LSB, CAL_BITS_LSB)

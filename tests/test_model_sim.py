@@ -31,7 +31,8 @@ def ideal_parameters():
     parameters = {"vref": 1.0, "temp": -273.0, "vcm": 0.6, "array_cx": 2.2e-12, "comp_cin": 0.516e-12,
                   "comp_offset": 0.0, "comp_noise": 0.0, "comp_delay": 3e-9, "comp_charge_step": 0.2,
                   "drive_tau": 3e-9, "track_tau": 15e-9, "seed": 1,
-                  **{f"comp_charge[{point}]": 0.0 for point in range(5)}}
+                  **{f"comp_charge[{point}]": 0.0 for point in range(5)},
+                  **{f"cal_sample_{side}[{bit}]": 1.0 for side in "pn" for bit in range(20)}}
     return with_weights(parameters, {}, 0.25)
 
 
@@ -116,6 +117,7 @@ module model_probe;
   logic smp = 1'b0, rst = 1'b0, hold = 1'b0, pre = 1'b0, clkc = 1'b0;
   logic [10:0] dp = 11'd0, dn = 11'd0;
   logic [19:0] calp = 20'd0, caln = 20'd0;
+  logic [19:0] selp = 20'd0, seln = 20'd0;
   real vinp = 0.5, vinn = 0.5;
   logic dout;
   string path;
@@ -243,6 +245,32 @@ def test_ktc_draw_at_each_sampling_instant(tmp_path):
     print(f"kT/C spread {spread * 1e6:.2f} uV rms against {expected * 1e6:.2f} uV over {len(values)} draws")
     assert spread == pytest.approx(expected, rel=0.1)
     assert abs(statistics.fmean(values)) < 4 * expected / math.sqrt(len(values))
+
+
+# Sample twice at one input, with the cal plate clear and then set, and drive every plate low after each
+# Tracking lasts 13 time constants, so the plates stand within 2e-6 of their aim.
+SET_PLATE = ["vinp = 0.9; vinn = 0.1; dn = '1;",
+             "pre = 1; rst = 1;", "#100 pre = 0; smp = 1;", "#200 rst = 0;", "#10 smp = 0; hold = 1;",
+             "#100 show(\"clear\");",
+             "hold = 0; pre = 1; rst = 1; PLATE = 1'b1;", "#100 pre = 0; smp = 1;", "#200 rst = 0;",
+             "#10 smp = 0; hold = 1;", "#100 show(\"set\");"]
+
+
+@pytest.mark.parametrize("side, ratio", [("p", 1.0), ("n", 1.0), ("p", 0.5), ("n", -1.0)])
+def test_set_cal_plate_samples_its_share_of_vinp(tmp_path, side, ratio):
+    parameters = ideal_parameters()
+    parameters["temp"] = COLD
+    bit = 3
+    parameters[f"cal_sample_{side}[{bit}]"] = ratio
+    shown = probe(tmp_path, parameters, [step.replace("PLATE", f"sel{side}[{bit}]") for step in SET_PLATE])
+    clear, selected = shown["clear"][0], shown["set"][0]
+    moved = [selected[0] - clear[0], selected[1] - clear[1]]
+    expected = -attenuation(parameters) * parameters[f"array_cal_{side}[{bit}]"] * ratio * 0.9
+    print(f"side {side}, ratio {ratio}: X moved {moved[0] * 1e3:+.4f} mV and {moved[1] * 1e3:+.4f} mV, "
+          f"expected {expected * 1e3:+.4f} mV on its own side")
+    own, other = (0, 1) if side == "p" else (1, 0)
+    assert moved[own] == pytest.approx(expected, rel=1e-5)
+    assert abs(moved[other]) < 1e-9
 
 
 @pytest.mark.parametrize("change", ["unknown", "missing", "twice", "garbled", "seed", "negative_weight"])

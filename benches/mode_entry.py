@@ -1,0 +1,153 @@
+"""huscal mode entry bench"""
+
+import measure
+import simulate
+from simulate import PERIOD, bus
+
+MACRO = "xdut"
+CORE = "xdut.xcore"
+TRIM_PINS = 25
+SOURCE_OHMS = 1e3
+PLATES = range(11)
+CAL_PLATES = range(20)
+
+# Trim word with set plates on both sides
+# C5, C7 and C9 are positive, so their P plates sample, and C6 and C8 negative, so their N plates do. C7's P array
+# and C8's N array include their 8-unit plates.
+CODES = [5, -6, 9, -11, 7]
+
+# Frame phases of the mode changes, in rising edges of CLK from the first frame
+# The sequencer measures 160 edges after the power-up reset, so the trim mode comes first. TRIM_MODE passes two
+# flops, and each measurement starts with a 32-cycle preset, so the second drop lands in role A's search.
+TRIM_RAISE = 150.5
+TRIM_DROPS = [(164.5, 172.5), (212.5, None)]
+RESET_PHASES = [222.3, 227.3, 242.3, 261.3]
+RESET_LOW = 2.5
+END_EDGE = 270
+
+
+def edge(index):
+    return simulate.first_edge() + index * PERIOD
+
+
+def trim_word(codes):
+    return sum(measure.trim_bits(code) << (5 * cap) for cap, code in enumerate(codes))
+
+
+def selected(codes):
+    """The cal plates that sample, as (side, bit): each magnitude bit on the side of its code's sign."""
+    plates = []
+    for cap, code in enumerate(codes):
+        side = "p" if code > 0 else "n"
+        plates += [(side, measure.CAL_BITS * cap + bit) for bit in range(measure.CAL_BITS) if abs(code) >> bit & 1]
+    return plates
+
+
+def mode_source():
+    """TRIM_MODE: raised once, then dropped and raised again at the listed edges."""
+    points = [(0.0, "0"), (edge(TRIM_RAISE), "0"), (edge(TRIM_RAISE) + 100e-12, "{vdd}")]
+    for drop, rise in TRIM_DROPS:
+        points += [(edge(drop), "{vdd}"), (edge(drop) + 100e-12, "0")]
+        if rise is not None:
+            points += [(edge(rise), "0"), (edge(rise) + 100e-12, "{vdd}")]
+    return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
+def stress_pairs():
+    """Gate and terminal of every sampling device: the bootstrapped switches, the reset switches and each device
+    of the cal plates' sampling switches."""
+    pairs = []
+    for side, source in (("p", "inp"), ("n", "inn")):
+        gate = f"{CORE}.xboot{side}.g"
+        pairs.append((f"sample_{side}_in", gate, source))
+        pairs += [(f"sample_{side}_{plate}", gate, f"{CORE}.b{side}{plate}") for plate in PLATES]
+        reset = f"{CORE}.xsw{side}.gr"
+        pairs += [(f"reset_{side}_{node}", reset, f"{CORE}.{node}{side}") for node in ("x", "k")]
+        pairs.append((f"reset_{side}_vcm", reset, f"{CORE}.vcm"))
+    for side in ("p", "n"):
+        cell = f"{CORE}.xcal.xcal{side}"
+        for bit in CAL_PLATES:
+            inner = f"{cell}.xb{bit}"
+            select, inverse = f"{MACRO}.sel{side}{bit}", f"{inner}.selb"
+            plate = f"{CORE}.c{side}{bit}"
+            devices = [("sn1", select, "inp", f"{inner}.sa"), ("sn2", f"{cell}.smpr", f"{inner}.sa", f"{inner}.sb"),
+                       ("sn3", select, f"{inner}.sb", plate), ("sp1", inverse, "inp", f"{inner}.sa"),
+                       ("sp2", f"{cell}.smprb", f"{inner}.sa", f"{inner}.sb"), ("sp3", inverse, f"{inner}.sb", plate)]
+            for device, gate, first, second in devices:
+                pairs += [(f"cal_{side}{bit}_{device}_{end}", gate, terminal)
+                          for end, terminal in (("a", first), ("b", second))]
+    return pairs
+
+
+def worst(found, names):
+    """The name whose value is largest; a missing or unset value is an error."""
+    if not names:
+        raise measure.MeasureError("no stress figures to compare")
+    for name in names:
+        value = found.get(name)
+        if value is None or value != value:
+            raise measure.MeasureError(f"{name} has no value")
+    return max(names, key=lambda name: found[name])
+
+
+def deck(where, word):
+    pulses = [(edge(phase), edge(phase + RESET_LOW)) for phase in RESET_PHASES]
+    return "\n".join([
+        f"* huscal mode entries at {where['name']}", *simulate.includes(where), "",
+        *simulate.supplies_and_clock(pulses=pulses),
+        "* Full-scale input through 1 kohm a side",
+        "VINPS inps 0 1.0", f"RINP inps inp {SOURCE_OHMS:g}",
+        "VINNS inns 0 0", f"RINN inns inn {SOURCE_OHMS:g}", "",
+        "* Trim word with set plates on both sides",
+        *[f"VTRIM{pin} trim{pin} 0 {{vdd}}" if word >> pin & 1 else f"VTRIM{pin} trim{pin} 0 0"
+          for pin in range(TRIM_PINS)], "",
+        "* Trim mode raised, dropped mid-measurement and raised again",
+        f"VMODE tmodes 0 PWL({mode_source()})", "RMODE tmodes tmode 50", "",
+        "XDUT vdd 0 vref inp inn clk rst_n tmode",
+        f"+ {bus('trim', TRIM_PINS - 1)}",
+        f"+ {bus('data', 9)} dvalid",
+        f"+ {bus('trim_out', TRIM_PINS - 1)} trim_done huscal", "",
+        ".end", ""])
+
+
+def main():
+    where = simulate.corner()
+    word = trim_word(CODES)
+    plates = selected(CODES)
+    pairs = stress_pairs()
+    stop = edge(END_EDGE)
+    simulate.progress(f"trim word {word:#09x}, codes C5 to C9 {CODES}, {len(plates)} cal plates sampling, "
+                      f"{stop * 1e6:.2f} us")
+
+    session = simulate.Session(where, "mode_entry", deck(where, word))
+    saved = sorted({f"v({node})" for _, gate, terminal in pairs for node in (gate, terminal)})
+    session.command([f"save v({MACRO}.smp) v({MACRO}.rst) v(tmode) v(rst_n) " + " ".join(saved),
+                     f"tran 2n {stop:.6e} uic"])
+    lines = [f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in pairs]
+    lines += [f"print stress_{name}" for name, _, _ in pairs]
+    lines += [f"let plate_{side}{bit} = vecmax(v({CORE}.c{side}{bit}))" for side, bit in plates]
+    lines += [f"print plate_{side}{bit}" for side, bit in plates]
+    output = session.command(lines)
+    session.close()
+
+    stresses = [f"stress_{name}" for name, _, _ in pairs]
+    found = measure.values(output, stresses + [f"plate_{side}{bit}" for side, bit in plates])
+
+    # Check that the set plates sampled the input
+    lowest = min(found[f"plate_{side}{bit}"] for side, bit in plates)
+    print(f"note: {len(plates)} set cal plates, the lowest of their highest voltages {lowest:.4f} V")
+    if lowest < 0.9:
+        raise measure.MeasureError(f"a set cal plate never rose above {lowest:.3f} V, so it never sampled the input")
+
+    # Worst device of each group and overall
+    for group in ("sample", "reset", "cal"):
+        largest = worst(found, [name for name in stresses if name.startswith(f"stress_{group}_")])
+        print(f"note: {group} devices: largest gate-to-terminal voltage {found[largest]:.4f} V on "
+              f"{largest[len('stress_'):]}")
+    largest = worst(found, stresses)
+    print(f"note: largest gate-to-terminal voltage on {largest[len('stress_'):]}")
+    print(f"gate_stress_v = {found[largest]:.4f}")
+
+
+if __name__ == "__main__":
+    simulate.bench_main("mode_entry", main)

@@ -64,7 +64,16 @@ Discard the first frame after power-up.
 ## Trim
 
 The trim sets the cal codes of C5 to C9 at 27 C and 1.2 V, once, and the codes then hold over the whole range of
-temperature and supply. It corrects the mismatch of the main capacitors, not the converter's offset or its gain.
+temperature and supply. It corrects the mismatch of the main capacitors, not the converter's offset.
+
+The trim is gain-true. In every conversion frame each cal plate whose bit is set tracks VINP with the main plates
+while SMP is high and is handed back to its driver after SMP falls, so the input is sampled on the same trimmed
+weights with which the DAC converts. A positive code's plates sit on the P side and add their weight to the input as
+they add it to the DAC; a negative code's plates sit on the N side and, since both sides' cal plates take VINP,
+subtract it from both. The trim word therefore changes the converter's linearity and leaves its gain where the
+untrimmed array puts it. The set plates also take half the summed correction from the input common mode, but the
+corrected DAC's mid-scale moves by as much, so the converter's offset hardly moves (see the table below). No cal plate
+samples in trim mode.
 
 ### Tester procedure
 
@@ -101,7 +110,13 @@ range points to a defect: screen such a part with a linearity test.
 | TRIM_MODE falls during a trim | The trim stops, TRIM_OUT reads 0 and TRIM_DONE stays low. Conversions resume, and the first DVALID after that ends a whole frame. Raise TRIM_MODE again to restart from C5. |
 | TRIM_MODE rises again after a trim | TRIM_OUT and TRIM_DONE clear, and the trim restarts from C5. |
 | RST_N falls during a conversion | Every output goes to its reset value at once: DATA 0, DVALID low, TRIM_OUT 0, TRIM_DONE low. The first DVALID after release ends a whole frame. |
-| TRIM_IN changes during a conversion | TRIM_IN is taken at edge 0 of each frame, so the conversion in progress keeps the codes that it started with and the next frame uses the new ones. |
+| TRIM_IN changes during a conversion | TRIM_IN is taken at edge 0 of each frame, together with the choice of the cal plates that sample, so the conversion in progress keeps the codes that it started with and the next frame uses the new ones. |
+| TRIM_MODE is high | No cal plate samples, also in the conversion frames that run before the trim starts and after TRIM_DONE. The plates sample again from the first frame that starts after TRIM_MODE falls. Only in the first frame after a reset release with TRIM_MODE already high do the plates sample, for the three edges that the synchroniser takes. |
+
+Every frame sequence starts with a whole cycle 15, in which RST is on, every main plate is at VREF and every cal
+plate is low: the first edge after the release of reset starts one, and so does leaving a measurement, whether the
+trim ended or TRIM_MODE fell. SMP therefore never rises on a plate left at VSS, and the first frame after reset
+starts at the second rising edge of CLK after the release.
 
 ## Electrical characteristics
 

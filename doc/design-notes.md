@@ -121,7 +121,8 @@ a computed -1.4). Saved waveforms showed X at 0.47 V through role A's reset whil
 switches were open. Their bootstrapped gate takes its charge from a capacitor that charges only while RST is low, and
 sar_ctrl held RST high through reset, so from power-up that capacitor never charged. In conversion the same happened
 to the first frame after reset. RST is now low in reset (the plates are still precharged to VREF), and it first
-rises at edge 0 of the first frame or at the first role of a measurement, with the bootstrap charged.
+rises at the first edge after the release, which starts a whole cycle 15 before the first frame, or at the first role
+of a measurement, with the bootstrap charged.
 
 ## Trim roles at two common modes
 

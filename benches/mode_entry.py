@@ -1,5 +1,7 @@
 """huscal mode entry bench"""
 
+import re
+
 import measure
 import simulate
 from simulate import PERIOD, bus
@@ -90,6 +92,12 @@ def worst(found, names):
     return max(names, key=lambda name: found[name])
 
 
+def moments(output):
+    """The time at which each measured maximum was found."""
+    return {name.lower(): float(value) for name, value in
+            re.findall(r"(?m)^\s*(\w+)\s*=\s*\S+\s+at=\s*(\S+)", output)}
+
+
 def deck(where, word):
     pulses = [(edge(phase), edge(phase + RESET_LOW)) for phase in RESET_PHASES]
     return "\n".join([
@@ -123,8 +131,9 @@ def main():
     saved = sorted({f"v({node})" for _, gate, terminal in pairs for node in (gate, terminal)})
     session.command([f"save v({MACRO}.smp) v({MACRO}.rst) v(tmode) v(rst_n) " + " ".join(saved),
                      f"tran 2n {stop:.6e} uic"])
-    lines = [f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in pairs]
-    lines += [f"print stress_{name}" for name, _, _ in pairs]
+    lines = [line for name, gate, terminal in pairs
+             for line in (f"let across_{name} = abs(v({gate}) - v({terminal}))",
+                          f"meas tran stress_{name} max across_{name}")]
     lines += [f"let plate_{side}{bit} = vecmax(v({CORE}.c{side}{bit}))" for side, bit in plates]
     lines += [f"print plate_{side}{bit}" for side, bit in plates]
     output = session.command(lines)
@@ -145,7 +154,12 @@ def main():
         print(f"note: {group} devices: largest gate-to-terminal voltage {found[largest]:.4f} V on "
               f"{largest[len('stress_'):]}")
     largest = worst(found, stresses)
-    print(f"note: largest gate-to-terminal voltage on {largest[len('stress_'):]}")
+    when = moments(output).get(largest)
+    if when is None:
+        raise measure.MeasureError(f"ngspice gave no time for {largest}")
+    cycle = (when - simulate.first_edge()) / PERIOD
+    print(f"note: largest gate-to-terminal voltage on {largest[len('stress_'):]}, at {when * 1e6:.4f} us "
+          f"({cycle:.2f} clock cycles after edge 0)")
     print(f"gate_stress_v = {found[largest]:.4f}")
 
 

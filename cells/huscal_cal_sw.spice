@@ -19,7 +19,7 @@ XMCN CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps
 XMPE1 PU SEL VREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ as the output device, in series with it
 XMPE2 PU ENB VREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMPO K CALB PU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 3.3 times the NMOS for equal resistance at VREF and VSS
-XMNO K CALB PD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum: 8 units settle in well under 1 ns through the pair
+XMNO K CALB PD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum: even the 79 fF plate settles well inside a bit cycle through the pair
 XMNE1 PD SELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMNE2 PD EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 

@@ -45,3 +45,9 @@ def test_worst_refuses_missing_values():
         mode_entry.worst({"a": float("nan")}, ["a"])
     with pytest.raises(measure.MeasureError):
         mode_entry.worst({}, [])
+
+
+def test_moments_read_the_time_of_each_maximum():
+    text = "stress_a            =  1.5e+00 at=  3.2e-07\nstress_b = 1.1 at= 2e-09\ngate_stress_v = 1.5\n"
+    assert mode_entry.moments(text) == {"stress_a": 3.2e-07, "stress_b": 2e-09}
+    assert mode_entry.moments("stress_a = 1.5\n") == {}

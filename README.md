@@ -10,10 +10,10 @@ capacitor is measured against the sum of all lower ones, in two swapped roles, b
 VINP --> [huscal_boot P] --> bottom plates P --+
 VINN --> [huscal_boot N] --> bottom plates N --+-- [huscal_array] -- XP, XN --> [huscal_comp] --> DOUT --+
 VREF --> [huscal_cdac_sw P, N] -- main plates -+        |                                                  |
-VREF --> [huscal_cal_sw P, N] --- cal plates on KP, KN -+ CA                                               |
+VREF, VINP --> [huscal_cal_sw P, N] -- cal plates on KP, KN -+ CA (set plates sample VINP)                |
 VDD  --> [huscal_vcm] --> VCM --> [huscal_cdac_sw] resets XP, XN, KP, KN                                   |
 CLK, RST_N, TRIM_MODE, TRIM_IN --> [huscal_logic: sar_ctrl, trim_seq] <-----------------------------------+
-                                      --> SMP, RST, HOLD, PRE, D, CAL, CLKC, DATA, DVALID, TRIM_OUT, TRIM_DONE
+                                      --> SMP, RST, HOLD, PRE, D, CAL, SEL, CLKC, DATA, DVALID, TRIM_OUT, TRIM_DONE
 ```
 
 doc/datasheet.md is the user guide: pins, timing, the tester procedure of the trim, and the characteristics by
@@ -23,17 +23,21 @@ corner.
 
 The converter, trim and block benches simulate the blocks' schematics (cells/) with huscal_array extracted from its
 drawn layout (layout/huscal_array.py, capacitance only); the array's own rows come from the extraction alone. The SNDR
-rows come from the real-number model (model/huscal_model.sv), whose parameters come from block runs at the same corner
-on the same extracted array, and the logic rows from the RTL. Mismatch is off unless a row says samples. Each figure
-names its run:
+and pattern rows come from the real-number model (model/huscal_model.sv), whose parameters come from block runs at
+the same corner on the same extracted array, and the logic rows from the RTL. Mismatch is off unless a row says
+samples. Each figure names its run:
 
-- CI: `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/huscal.toml` and `signoff
-  run signoff/array.toml` (commit d2689e4, green in 1,676 s)
-- B: `make mismatch-corners` (the converter at ss_cold and ff_hot, nominal and the same two samples, with the codes
-  computed from the capacitances before the sequencer was built)
-- C: `signoff sim signoff/huscal.toml converter --corner ff_hot,ss_cold --samples 0 -j 2 --out build/dev/conv7_x`
-- E: `signoff sim signoff/huscal.toml msb_trim msb_offset -j 2 --out build/dev/trim`
-- G: `make converter-offset` (the converter with 2 mV forced on the comparator, tt)
+- CI: `bash .ci/run` on a clean clone with an empty HOME at commit b76fa3a, the gain-true trim. Its spec stage was
+  still running when this table was written (the machine shared with other runs): the converter's nominal runs had
+  finished, its mismatch samples, mode_entry and the faults had not, and the CI run of the submission records them.
+- CI-1: the same on commit d2689e4, before the gain-true trim (green in 1,676 s).
+- D: `signoff sim signoff/huscal.toml converter --corner tt --samples 2 -j 3 --out build/dev/conv_tt` at commit
+  b76fa3a less the fix of its cal-gate probe names: the nominal run's transient finished and its figures were read
+  from its log, and then the run stopped on those names (design notes, Probe names of the cal sampling gates).
+- M: `signoff sim signoff/huscal.toml model --corner tt --out build/dev/model_tt` and, for the fault, the same on a
+  copy with tests/faults/cal_n_on_vinn.patch applied.
+- P: the model run on the converter's own mismatch samples (their extracted arrays and sequencer codes, from a copy of
+  the converter bench that stops after the trim), converting the pattern with and without the trim word.
 
 Rows of the specification:
 
@@ -41,53 +45,67 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | code_error_typ | 1 LSB at tt | 0 LSB | | | CI; transistors, trim codes from trim_seq on the model |
 | code_error_corners | 3 LSB | 0 LSB | 0 LSB | 0 LSB | CI; transistors, codes found at 27 C and 1.2 V |
-| power | 100 uW at tt | 42.97 uW | 32.90 uW | 65.18 uW | CI (ss_cold and ff_hot: C); transistors |
+| power | 100 uW at tt | 43.41 uW | 33.23 uW | 66.51 uW | CI; transistors |
 | model_agreement | 1 LSB | 0 LSB | 0 LSB | 0 LSB | CI; model against transistors |
 | offset (reported) | none | 0 LSB | 0 LSB | 0 LSB | CI; transistors |
 | comparator_1mv | 8 ns | 2.64 ns | 3.36 ns | 2.50 ns | CI; schematic |
 | comparator_noise (stretch, estimated from .noise) | 0.3 mV rms | 0.099 mV | 0.074 mV | 0.139 mV | CI; schematic |
-| msb_code_on_chip (samples 1 and 2) | 1 cal LSB | 0.35, 0.556 cal LSB | | | CI; transistors |
-| sndr_trimmed (95 of 100 seeds) | 56 dB | 61.14 dB | 61.23 dB | 60.65 dB | CI; model |
-| sndr_trimmed_stretch | 59 dB | 61.14 dB | 61.23 dB | 60.65 dB | CI; model |
-| sndr_untrimmed (reported) | none | 60.97 dB | 61.02 dB | 60.67 dB | CI; model |
-| logic_bench | 0 failures | 0 | | | CI; RTL around the model, Icarus |
+| msb_code_on_chip (samples 1 and 2) | 1 cal LSB | 0.111, 0.061 cal LSB | | | CI; transistors |
+| sndr_trimmed (95 of 100 seeds) | 56 dB | 61.10 dB | 61.06 dB | 60.71 dB | CI; model |
+| sndr_trimmed_stretch | 59 dB | 61.10 dB | 61.06 dB | 60.71 dB | CI; model |
+| sndr_untrimmed (reported) | none | 61.07 dB | 61.11 dB | 60.79 dB | CI; model |
+| logic_bench | 0 failures | 0 (16 cases) | | | CI; RTL around the model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | CI; RTL, Icarus |
-| flow_setup_slack | 0 ns | 1.446 ns, worse of the slow and fast corners | | | CI; routed logic, OpenROAD |
-| flow_hold_slack | 0 ns | 0.121 ns, worse of the slow and fast corners | | | CI; routed logic, OpenROAD |
-| flow_violations | 0 | 0 (1,783 cells, 27,443 um2) | | | CI; routed logic, OpenROAD |
+| flow_setup_slack | 0 ns | 1.389 ns, worse of the slow and fast corners | | | CI; routed logic, OpenROAD |
+| flow_hold_slack | 0 ns | 0.100 ns, worse of the slow and fast corners | | | CI; routed logic, OpenROAD |
+| flow_violations | 0 | 0 (2,097 cells, 31,865 um2) | | | CI; routed logic, OpenROAD |
 
-The project's own rows:
+The rows of the gain-true trim:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|
-| model_residue_agreement | 0.25 LSB | 0.090 LSB | 0.100 LSB | 0.063 LSB | CI; model against transistors |
-| code_error_mismatch (samples 1 and 2) | 1 LSB | 0.75, 0 LSB | | | CI; transistors |
-| residue_error_mismatch (samples 1 and 2) | 0.5 LSB | **0.794**, 0.288 LSB | | | CI; listed miss in signoff/pending |
-| residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.074, 0.050 LSB | | | CI |
-| residue_error (reported, offset removed) | none | 0.123 LSB | 0.122 LSB | 0.170 LSB | CI; transistors |
-| residue_gain (reported, over the span) | none | 0.297 LSB | 0.355 LSB | -0.173 LSB | CI; transistors |
-| vcm_settled | 5 mV | 0.75 mV | 3.35 mV | 0.07 mV | CI |
-| startup (reported) | none | 1.157 us | 1.157 us | 1.157 us | CI |
-| converter_gate_stress | 1.65 V | 1.357 V | 1.361 V | 1.357 V | CI |
-| comp_offset_sigma (30 samples) | 1.42 mV | 0.929 mV | | | CI; schematic |
+| pattern_miss_trimmed (100 seeds) | 0.02 | 0 | 0 | 0 | CI; model |
+| pattern_miss_untrimmed (reported) | none | 0 | 0 | 0 | CI; model |
+| pattern_gain_trimmed (rms of 100 seeds) | 0.3 LSB of span | 0.132 | 0.169 | **0.492** | CI; model; listed miss in signoff/pending |
+| pattern_gain_untrimmed (reported) | none | 0.123 | 0.170 | 0.501 | CI; model |
+| trim_offset (reported, worst of 100 seeds) | none | 0.146 LSB | 0.143 LSB | 0.147 LSB | CI; model |
+| cal_sample (worst bit of both sides) | 2% | 0.44% | 0.97% | 1.13% | CI; schematic drivers and switches, extracted array |
+| input_leakage (1.08 V; row at ff_hot) | 0.25 LSB | | | 0.169 LSB | CI; schematic |
+| vinp_tracking_current, vinn_tracking_current (reported) | none | 211, 213 nA | 134, 134 nA | 511, 479 nA | CI; schematic |
+| trim_gain_change (samples 1 and 2) | 0.1 LSB of span | 0.000, 0.000 on the model (P) | | | transistors not yet recorded |
+| mode_entry_gate_stress | 1.65 V | | | not yet recorded | transistors |
+
+The project's other rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | Run, source |
+|---|---|---|---|---|---|
+| residue_error_mismatch (samples 1 and 2) | 0.5 LSB | 0.085, 0.065 on the model (P) | | | transistors not yet recorded |
+| residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.083, 0.071 on the model (P) | | | transistors not yet recorded |
+| model_residue_agreement | 0.25 LSB | 0.090 LSB | 0.100 LSB | 0.077 LSB | CI; model against transistors |
+| residue_error (reported, offset removed) | none | 0.110 LSB | 0.104 LSB | 0.291 LSB | CI; transistors |
+| residue_gain (reported, over the span) | none | 0.056 LSB | 0.113 LSB | -0.443 LSB | CI; transistors |
+| vcm_settled | 5 mV | 0.72 mV | 3.18 mV | 0.09 mV | CI |
+| startup (reported) | none | 1.220 us | 1.220 us | 1.220 us | CI; one cycle later than CI-1, for the cycle 15 after reset |
+| converter_gate_stress | 1.65 V | 1.356 V | 1.360 V | 1.388 V | CI; transistors, with the cal sampling switches |
+| comp_offset_sigma (30 samples) | 1.42 mV | 0.929 mV | | | CI-1; schematic |
 | cal_step | 0.2 to 0.3 LSB | 0.243 LSB | 0.244 LSB | 0.242 LSB | CI; schematic drivers, extracted array |
 | reset_ron | 2 kohm | 237 ohm | 326 ohm | 233 ohm | CI; schematic |
-| track_settle | 0.25 LSB | 0.0014 LSB | 0.0008 LSB | 0.041 LSB | CI; schematic with extracted array |
-| sample_gate_stress | 1.65 V | 1.135 V | 1.121 V | 1.215 V | CI |
-| input_leakage (1.08 V; row at ff_hot) | 0.25 LSB | | | 0.080 LSB | CI |
-| msb_offset_move (2 mV comparator offset) | 1 cal LSB | 1 cal LSB | | | CI; transistors |
+| track_settle | 0.25 LSB | 0.0012 LSB | 0.0007 LSB | 0.065 LSB | CI; schematic with extracted array |
+| sample_gate_stress | 1.65 V | 1.134 V | 1.091 V | 1.213 V | CI |
 | share_error_pct (array) | 0.05% | 0.0028% | 0.0026% | 0.0031% | CI; extracted array |
 | array_cal_step (array) | 0.2 to 0.3 LSB | 0.2432 LSB | 0.2440 LSB | 0.2423 LSB | CI; extracted array |
-| array DRC, LVS | 0 errors, match | 0 errors, 2354 devices and 67 ports match | | | CI; drawn array, 193.76 um x 140.96 um |
+| array DRC, LVS | 0 errors, match | 0 errors, match | | | CI; drawn array, 193.76 um x 140.96 um |
 
-The planted faults each fail their row in the CI run: comp_inputs_swapped (comparator_1mv), layout_unit_moved (LVS of
-the array), trim_walk_down (logic_bench, 7 failed cases) and c9_column_on_c8 (sndr_trimmed, 34.2 to 34.3 dB on the
-model of the redrawn array). With 2 mV forced on the comparator (run G) every code of the pattern moves one step down
-and the residue error stays at 0.038 LSB (0.035 LSB without). The shortest benches and the converter were also run at
-six crossings of the specification's ranges by `make crossings`, and the converter's mismatch samples at ss_cold and
-ff_hot by run B; doc/design-notes.md has their tables. signoff/pending lists the one row that is not met
-(residue_error_mismatch), and CI prints it. The plots of the datasheet (doc/*.png) were drawn by `make plots` from the
-CI run's folders and from `make comp-sweep`.
+The rows of the mismatch samples on transistors (code_error_mismatch, residue_error_mismatch, residue_inl_mismatch,
+trim_gain_change), msb_offset_move and mode_entry_gate_stress were still running in CI when this was written; the CI
+run of the submission records them. P gives the model's figures for the same samples.
+
+pattern_gain_trimmed misses at ff_hot, trimmed and untrimmed alike: it is the comparator's gate current at fast, hot and
+high supply (design notes, Comparator gate current), a gain that the model carries from its block runs and that the
+trim neither causes nor corrects. The shorter preamplifier pulse of the comparator's next change is its fix, and
+signoff/pending lists it. With tests/faults/cal_n_on_vinn.patch applied (the N side's cal drivers on VINN) the same row
+reads 1.495 LSB at tt (M), against 0.132 without. The planted faults comp_inputs_swapped, layout_unit_moved,
+trim_walk_down and c9_column_on_c8 are as in CI-1. signoff/pending lists what is not met or not built, and CI prints it.
 
 ## Getting started
 
@@ -115,7 +133,8 @@ target draws it first.
 
 Outside CI, `make crossings` runs the shortest benches and the converter at six crossings of the specification's
 ranges (benches/crossings.toml), `make mismatch-corners` the converter's two mismatch samples at ss_cold and ff_hot,
-and `make converter-offset` the converter with 2 mV forced on the comparator. After a sign-off run, `make plots` draws
+`make converter-offset` the converter with 2 mV forced on the comparator, and `make converter-mixed` the nominal die
+with a trim word of both signs, with and without it. After a sign-off run, `make plots` draws
 the datasheet's plots from its run folders in build/signoff/huscal/spec/.
 
 Run the project's tests (the measurement scripts, the model's tests and the Icarus testbenches of the logic):

@@ -6,7 +6,7 @@ binary capacitor DAC of 1024 unit capacitors a side and converts in 16 cycles of
 5-bit calibration array, which you set once in production with the built-in trim: the macro measures each of them
 against the sum of the capacitors below it, with its own comparator, and hands you 25 code bits to store and apply.
 
-The macro draws 43 uW at 1.2 V and 27 C (analog blocks and reference, logic excluded). Its drawn capacitor array
+The macro draws 43.4 uW at 1.2 V and 27 C (analog blocks and reference, logic excluded). Its drawn capacitor array
 measures 193.76 um by 140.96 um.
 
 ## Pins
@@ -58,7 +58,7 @@ LSB (input_leakage).
 
 After VDD rises, VCM (0.6 VDD, from a divider with a time constant of 0.2 us at tt and 0.32 us at ss_cold) must
 settle before the codes do. In the converter's runs, with VDD ramped from 0 V in 100 ns and RST_N released 0.19 us
-later, the first code within 1 LSB of the settled one came with the DVALID at 1.157 us at every corner (startup).
+later, the first code within 1 LSB of the settled one came with the DVALID at 1.220 us at every corner (startup).
 Discard the first frame after power-up.
 
 ## Trim
@@ -121,29 +121,37 @@ starts at the second rising edge of CLK after the release.
 ## Electrical characteristics
 
 The converter, trim and block runs simulate the blocks' schematics with the capacitor array extracted from its drawn
-layout; the SNDR comes from the real-number model, whose parameters come from block runs at the same corner. Corners:
-tt (1.2 V, 27 C); ss_cold (slow devices, 1.08 V, -40 C, worst-case resistors and capacitors); ff_hot (fast devices,
-1.32 V, 125 C, best-case resistors and capacitors). Every figure comes from the CI run of the README (`bash .ci/run`,
-which runs `signoff run signoff/huscal.toml`), and the README's results table names each row and its source.
+layout; the SNDR and the pattern over mismatch seeds come from the real-number model, whose parameters come from block
+runs at the same corner. Corners: tt (1.2 V, 27 C); ss_cold (slow devices, 1.08 V, -40 C, worst-case resistors and
+capacitors); ff_hot (fast devices, 1.32 V, 125 C, best-case resistors and capacitors). The README's results table
+names the run behind every figure: CI is the clean-clone run of the gain-true trim, CI-1 the run before it, D the
+converter at tt, P the model on the converter's own mismatch samples. An empty cell was not recorded by those runs.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors, trim codes from the model |
-| Worst residue error of the pattern, offset removed | 0.12 LSB | 0.12 LSB | 0.17 LSB | transistors |
-| Gain of the residues over the span | +0.30 LSB | +0.36 LSB | -0.17 LSB | transistors |
-| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors |
-| SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.2 dB | 60.6 dB | model |
-| SNDR before trim, the same seeds | 61.0 dB | 61.0 dB | 60.7 dB | model |
-| Power, analog and reference | 43.0 uW | 32.9 uW | 65.2 uW | transistors |
-| Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic |
-| Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic |
-| Comparator offset, sigma of 30 samples | 0.93 mV | | | schematic |
+| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (CI), trim codes from the model |
+| Worst residue error of the pattern, offset removed | 0.11 LSB | 0.10 LSB | 0.29 LSB | transistors (CI) |
+| Gain of the residues over the span | +0.06 LSB | +0.11 LSB | -0.44 LSB | transistors (CI) |
+| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (CI) |
+| Seeds with a code of the pattern beyond 1 LSB, trimmed and untrimmed | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (CI) |
+| Gain of the residues, rms over 100 seeds, trimmed and untrimmed | 0.13 and 0.12 LSB | 0.17 and 0.17 LSB | 0.49 and 0.50 LSB | model (CI) |
+| Offset that the trim word moves, typical and worst of 100 seeds | 0.012 and 0.146 LSB | 0.011 and 0.143 LSB | 0.013 and 0.147 LSB | model (CI) |
+| Sampled against driven weight of a set cal plate, worst bit | 0.44% | 0.97% | 1.13% | schematic (CI) |
+| SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.1 dB | 60.7 dB | model (CI) |
+| SNDR before trim, the same seeds | 61.1 dB | 61.1 dB | 60.8 dB | model (CI) |
+| Input current while tracking, VINP and VINN, input at full scale | 211 and 213 nA | 134 and 134 nA | 511 and 479 nA | schematic (CI) |
+| Power, analog and reference | 43.4 uW | 33.2 uW | 66.5 uW | transistors (CI) |
+| Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic (CI) |
+| Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic (CI) |
+| Comparator offset, sigma of 30 samples | 0.93 mV | | | schematic (CI-1) |
 | VCM time constant | 0.20 us | 0.32 us | | schematic (the model's block runs) |
-| Start-up, VDD ramp to first good code | 1.157 us | 1.157 us | 1.157 us | transistors |
+| Start-up, VDD ramp to first good code | 1.220 us | 1.220 us | 1.220 us | transistors (CI) |
 
-On two fixed-seed mismatch samples at tt, trimmed by the sequencer on the model of each sample's own array, every code
-of the pattern is within 0.75 LSB of ideal after offset removal, and the residues lie within 0.074 LSB of a straight
-line. The same samples show a gain of up to -1.73 LSB over the span, which the trim does not correct.
+Your source must deliver the input's tracking current through its own impedance: with 1 kohm a side the leakage of
+the input at ff, 125 C and 1.08 V moves a full-scale input by 0.169 LSB (input_leakage, CI). On the model of two
+fixed-seed mismatch samples of the converter (P), trimmed by the sequencer on each sample's own array, every code of
+the pattern is exact, the worst residue error after offset removal is 0.085 LSB, and the trim word leaves the gain
+where it was once its own correction of the DAC's steps is taken off.
 
 ![SNDR of the model's seeds](sndr_seeds.png)
 
@@ -164,8 +172,7 @@ layout/plot_layout.py draws the array from its GDS.
   plate's voltage. With the codes computed from the capacitances it showed as a gain of the residues of -0.54 LSB over
   the span at 1.32 V (design notes, comparator gate current); every code of the pattern is still right, and the model
   carries it (model_residue_agreement 0.063 LSB at ff_hot).
-- The trim makes C5 to C9 multiples of the bottom group (C0 to C4 and the dummy), so the bottom group's random share
-  of the array, and any measuring error of C5 that the sequencer carries upward, stays as a gain error. On one of the
-  two mismatch samples the worst residue error of the pattern is 0.79 LSB after offset removal, almost all of it that
-  gain, against 0.5 LSB in the project's own row (residue_error_mismatch, a listed miss). Every code of that sample is
-  within 1 LSB.
+- The sequencer measures each capacitor to whole cal steps, and the carry weighs each capacitor's measuring error into
+  the codes above it, so a found code can differ from the code computed from the capacitances by more than one cal
+  step (on one mismatch sample C9 came out at -4 against -2). The trim-precision work that follows dithers the
+  measurement.

@@ -719,3 +719,75 @@ signoff/pending), and the three faults 326 s. The model bench took 148 s at tt, 
 most of it the block runs; every figure of the model and of the converter came out as in the run at commit 753de87.
 The converter runs took about 15 minutes each and are now the longest benches, and its two mismatch samples start
 about five minutes after the corners, so they set the length of the spec stage.
+
+## Gain-true trim
+
+The set cal plates now sample VINP with the main plates (huscal_cal_sw, the SEL decode in huscal_logic), so a trimmed
+capacitor's correction enters the sampled charge as it enters the DAC. Model of the extracted array, 100 seeds at tt,
+`signoff sim signoff/huscal.toml model --corner tt --out build/dev/model_tt` (schematic block runs): no seed has a code
+of the eight-level pattern beyond 1 LSB after offset removal, trimmed or untrimmed, and the residues' gain is 0.132 LSB
+rms of span trimmed against 0.123 untrimmed (worst 0.343 and 0.323). SNDR reached by 95 seeds: 61.11 dB trimmed,
+61.07 dB untrimmed. The sampled weight of every cal bit is within 0.47% of its driven weight (cal_sample, tt).
+
+### Offset of the set plates
+
+The plan expected the set plates to add an offset of half the summed cal correction, since they sample the input
+common mode. On the model that charge is there (0.53 LSB rms over the seeds, 1.34 LSB worst), but the residues'
+offset moved by only 0.053 LSB rms between the trimmed and the untrimmed pattern. A correction raises the DAC where its
+capacitor's bit is set, which moves the corrected DAC's mid-scale by half the correction, and at a 0.5 V common mode
+the two cancel. The model bench now prints the offset that the trim word actually moves (trim_offset_typ_lsb and
+trim_offset_worst_lsb) beside the common-mode charge.
+
+### Gain read through a line fitted to eight levels
+
+The first form of the transistor row compared the least-squares gain of the residues with and without the trim word.
+A trim word also removes the capacitors' own steps, and a line fitted through the eight levels reads a step at
+mid-scale as gain: for a C9 step of e LSB it gives 1.52 e LSB of span. Sample 1 (C9 at -4, a whole LSB) would have
+missed the 0.1 LSB limit on the corrected step alone. The converter now takes the word's own DAC staircase, worked out
+from the run's cal weights (measure.trim_staircase), off the change before it fits the line, so that
+trim_gain_change_lsb holds only what the sampled weights change against the DAC's. The fitted change is still printed.
+
+### No mismatch sample with codes of both signs
+
+A probe of the converter's first 16 mismatch samples at tt (the trim codes only, from trim_seq on the model of each
+sample's array, through a copy of the bench that stops after the trim) found no trim word with codes of both signs:
+samples 1, 6, 8, 9, 11, 12, 14, 15 and 16 have only negative codes, the others only positive ones. The carry takes
+every measuring error of a lower capacitor into the targets above it, so the codes of one die tend to share a sign.
+Sample 1 (0, -1, -1, -1, -4 on C5 to C9) makes the N side sample and sample 2 (0, 0, 0, 1, 0) the P side, so the row
+trim_gain_change on the two samples covers both sides, but not in one word. `make converter-mixed` runs the nominal die
+with the word +2, -3, +1, -2, +3 and without it; it was not run yet, and signoff/pending lists it. The same probe shows
+the trim-precision fault that comes next: sample 1's C9 code is -4 against the computed -2, and sample 7's 7 against 6.
+
+### Probe names of the cal sampling gates
+
+The first converter run with the new stress pairs ran its 31 minutes and then failed, because it asked for
+v(xdut.xcore.selp0): SEL is a port of huscal_core, and a port takes the name of the net that it is connected to
+above, xdut.selp0. The pairs now take SEL from the macro's net.
+
+### Frames one edge later after reset
+
+The first edge after the release of reset now starts a whole cycle 15, so the first frame starts one period later.
+The converter bench placed its input steps and its reads from the old first edge and would have read every frame one
+cycle early; simulate.first_frame() now gives the first frame's edge, and the converter takes its times from it.
+
+### Length of the cal_sample run
+
+cal_sample converts two frames for each of the 20 bits on the extracted array, about 10 us of simulated time, and took
+about 7 minutes at tt. It runs as its own bench for its row, and as a block run for the model: beside the other block
+runs in the model bench, and beside the converter's own transient in the converter bench, one ngspice thread each. No
+cal plate samples in trim mode, so the trim does not run it again at 27 C and 1.2 V: the model bench's trim takes the
+corner's sampled weights, and the converter's trim, which must start before its transient, takes weights equal to the
+driven ones, which never act there.
+
+## Reset switch stress at mode entry
+
+mode_entry runs the macro at ff_hot with VINP at full scale and a trim word of both signs, pulls RST_N low at four
+frame phases, and enters and leaves trim mode in the middle of a measurement. Its first run (`signoff sim
+signoff/huscal.toml mode_entry --corner ff_hot --out build/dev/f_mode`, 38 minutes) read 1.6706 V between the N
+side's bootstrapped reset gate and XN, against the kit's 1.65 V: the row mode_entry_gate_stress misses, and
+signoff/pending lists it. The sampling switches stayed within 1.367 V and the cal sampling switches within 1.564 V, so
+the cycle 15 that every frame sequence now starts with does keep SMP off plates at VSS. The reset gate is
+bootstrapped to about VCM + VDD as RST rises, and in a cycle 15 that follows a conversion or a measurement cut short
+XN can stand far from VCM until the reset switch has pulled it in. The bench now prints the moment of the peak, so the
+next run can say which mode change sets it; the slower precharge edge that the comparator's change brings acts on the
+same instant.

@@ -28,8 +28,7 @@ the same corner on the same extracted array, and the logic rows from the RTL. Mi
 samples. Each figure names its run:
 
 - CI: `bash .ci/run` on a clean clone with an empty HOME at commit b76fa3a, the gain-true trim. Its spec stage was
-  still running when this table was written (the machine shared with other runs): the converter's nominal runs had
-  finished, its mismatch samples, mode_entry and the faults had not, and the CI run of the submission records them.
+  still running when this table was written (the machine shared with other runs): every bench had finished, the faults had not, and the CI run of the submission records them.
 - CI-1: the same on commit d2689e4, before the gain-true trim (green in 1,676 s).
 - D: `signoff sim signoff/huscal.toml converter --corner tt --samples 2 -j 3 --out build/dev/conv_tt` at commit
   b76fa3a less the fix of its cal-gate probe names: the nominal run's transient finished and its figures were read
@@ -72,15 +71,16 @@ The rows of the gain-true trim:
 | cal_sample (worst bit of both sides) | 2% | 0.44% | 0.97% | 1.13% | CI; schematic drivers and switches, extracted array |
 | input_leakage (1.08 V; row at ff_hot) | 0.25 LSB | | | 0.169 LSB | CI; schematic |
 | vinp_tracking_current, vinn_tracking_current (reported) | none | 211, 213 nA | 134, 134 nA | 511, 479 nA | CI; schematic |
-| trim_gain_change (samples 1 and 2) | 0.1 LSB of span | 0.000, 0.000 on the model (P) | | | transistors not yet recorded |
-| mode_entry_gate_stress | 1.65 V | | | not yet recorded | transistors |
+| trim_gain_change (samples 1 and 2) | 0.1 LSB of span | 0.0000, 0.0002 | | | CI; transistors (sample 1 codes 0, 0, 1, 2, 3; sample 2 0, -1, -1, -2, -4) |
+| mode_entry_gate_stress | 1.65 V | | | **1.671 V** | CI; transistors; listed miss in signoff/pending |
 
 The project's other rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|
-| residue_error_mismatch (samples 1 and 2) | 0.5 LSB | 0.085, 0.065 on the model (P) | | | transistors not yet recorded |
-| residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.083, 0.071 on the model (P) | | | transistors not yet recorded |
+| code_error_mismatch (samples 1 and 2) | 1 LSB | 0, 0 LSB | | | CI; transistors |
+| residue_error_mismatch (samples 1 and 2) | 0.5 LSB | 0.089, 0.051 LSB | | | CI; transistors; met on its third recorded attempt |
+| residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.058, 0.033 LSB | | | CI; transistors |
 | model_residue_agreement | 0.25 LSB | 0.090 LSB | 0.100 LSB | 0.077 LSB | CI; model against transistors |
 | residue_error (reported, offset removed) | none | 0.110 LSB | 0.104 LSB | 0.291 LSB | CI; transistors |
 | residue_gain (reported, over the span) | none | 0.056 LSB | 0.113 LSB | -0.443 LSB | CI; transistors |
@@ -96,9 +96,8 @@ The project's other rows:
 | array_cal_step (array) | 0.2 to 0.3 LSB | 0.2432 LSB | 0.2440 LSB | 0.2423 LSB | CI; extracted array |
 | array DRC, LVS | 0 errors, match | 0 errors, match | | | CI; drawn array, 193.76 um x 140.96 um |
 
-The rows of the mismatch samples on transistors (code_error_mismatch, residue_error_mismatch, residue_inl_mismatch,
-trim_gain_change), msb_offset_move and mode_entry_gate_stress were still running in CI when this was written; the CI
-run of the submission records them. P gives the model's figures for the same samples.
+msb_offset_move read 1 cal LSB (CI). The faults were still running in CI when this was written; the CI run of the
+submission records them.
 
 pattern_gain_trimmed misses at ff_hot, trimmed and untrimmed alike: it is the comparator's gate current at fast, hot and
 high supply (design notes, Comparator gate current), a gain that the model carries from its block runs and that the

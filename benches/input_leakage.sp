@@ -5,7 +5,8 @@ huscal input leakage over a held conversion
 
 * Levels at code centres near both ends of full scale
 * The common mode sits at the bottom of its range, where the low input dips below VSS. That gave
-* the largest error at ff, 125 C and 1.08 V (0.080 LSB, against 0.058 at 0.5 V and 0.069 at 0.55 V).
+* the largest error at ff, 125 C and 1.08 V before the cal plates sampled (0.080 LSB, against 0.058 at
+* 0.5 V and 0.069 at 0.55 V).
 .param incm=0.45
 .param level={(1000.5/512-1)*vref}
 .param lsb={vref/512}

@@ -235,11 +235,12 @@ module sar_ctrl (
   end
 
   // Register every output
-  // Hold RST low in reset
+  // Open every switch in reset
   // The X and K reset switches take their bootstrapped gate from a capacitor that charges only while RST is low. Held
   // high from power-up it never charges and the switches stay open, so RST first rises at the first edge after
-  // reset, which starts a whole cycle 15 before the first frame, or at the first role of a measurement. The plates
-  // are precharged to VREF meanwhile.
+  // reset, which starts a whole cycle 15 before the first frame, or at the first role of a measurement. PRE stays
+  // low with RST, so the plates keep their charge while X floats: precharged in reset, the plates of a side at VSS
+  // would lift its floating X above VDD against a reset gate at VSS.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       measuring        <= 1'b0;
@@ -253,7 +254,7 @@ module sar_ctrl (
       smp              <= 1'b0;
       rst              <= 1'b0;
       hold             <= 1'b0;
-      pre              <= 1'b1;
+      pre              <= 1'b0;
       dp               <= 11'd0;
       dn               <= 11'h7ff;
       calp             <= 20'd0;

@@ -73,7 +73,7 @@ near() {
 # word reaches them only at the next frame start, with SELP 12448 (C6 +10, C8 +3) and SELN 1548 (C5 -12, C7 -6),
 # and C9 at -0 sets neither side. Trim mode holds both at 0, after TRIM_DONE too.
 if run_deck cosim_map; then
-    near control_reset 8
+    near control_reset 0
     near control_start 10
     near dp_start 0
     near selp_reset 0
@@ -126,7 +126,7 @@ fi
 # as a 5-bit word), a difference of -9 (55 as a 6-bit word) and the code -4.5 rounded away from zero to -5 (21 in
 # sign-magnitude).
 if run_deck cosim_ctrl_map; then
-    near control_reset 8
+    near control_reset 0
     near control_start 10
     near data_700 700
     near dvalid_cycle15 1.2

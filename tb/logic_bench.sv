@@ -112,8 +112,8 @@ module logic_bench;
   end
 
   // Frame position and shape
-  // cycle follows PRE with RST, which sar_ctrl raises together in cycle 15 alone. PRE without RST is the reset
-  // state, which the first edge leaves for a cycle 15. shape holds {SMP, RST, HOLD, PRE} as each of the last 16
+  // cycle follows PRE with RST, which sar_ctrl raises together in cycle 15 alone. SMP, RST, HOLD and PRE all low
+  // is the reset state, which the first edge leaves for a cycle 15. shape holds {SMP, RST, HOLD, PRE} as each of the last 16
   // cycles left them, read at the rising edge before the logic moves.
   int         cycle = 15;
   logic [3:0] shape[0:15];
@@ -122,14 +122,14 @@ module logic_bench;
     foreach (shape[i]) shape[i] = 4'd0;
 
   always @(posedge clk) begin
-    cycle = (pre && rst) ? 0 : pre ? 15 : cycle + 1;
+    cycle = (pre && rst) ? 0 : ({smp, rst, hold, pre} === 4'b0000) ? 15 : cycle + 1;
     for (int i = 15; i > 0; i--)
       shape[i] = shape[i - 1];
     shape[0] = {smp, rst, hold, pre};
   end
 
   // Tell whether the DVALID now high ends a whole conversion frame
-  // A whole frame is PRE in cycle 15 (or in reset), SMP with RST in cycles 0 to 2, SMP alone in 3 and HOLD in 4 to 14.
+  // A whole frame is PRE in cycle 15, SMP with RST in cycles 0 to 2, SMP alone in 3 and HOLD in 4 to 14.
   function automatic bit whole_frame();
     logic [3:0] wanted;
     int         step;
@@ -620,7 +620,7 @@ module logic_bench;
     rst_n = 1'b0;
     #1;
     check(data === 10'd0 && dvalid === 1'b0, $sformatf("DATA %0d, DVALID %b just after RST_N fell", data, dvalid));
-    check(smp === 1'b0 && rst === 1'b0 && hold === 1'b0 && pre === 1'b1 && clkc === 1'b0 && dp === 11'd0
+    check(smp === 1'b0 && rst === 1'b0 && hold === 1'b0 && pre === 1'b0 && clkc === 1'b0 && dp === 11'd0
           && dn === 11'h7ff && calp === 20'd0 && caln === 20'd0 && trim_out === 25'd0 && trim_done === 1'b0,
           "outputs not at their reset levels just after RST_N fell");
     repeat (3) @(posedge clk);
@@ -884,20 +884,21 @@ module logic_bench;
   endtask
 
   // Check the reset levels, release RST_N at a falling edge and check the first frame and its code
-  // The reset state holds PRE with RST low, so that the reset switches' bootstrap charges. The first edge then
-  // gives a whole cycle 15 and the second raises SMP.
+  // The reset state holds RST and PRE low, so that the reset switches' bootstrap charges and the plates keep their
+  // charge. The first edge then gives a whole cycle 15 and the second raises SMP.
   task automatic release_reset(input logic [24:0] word, input real level, input string label);
     int edges;
     int code;
     bit seen;
-    check(smp === 1'b0 && rst === 1'b0 && hold === 1'b0 && pre === 1'b1 && clkc === 1'b0 && dp === 11'd0
+    check(smp === 1'b0 && rst === 1'b0 && hold === 1'b0 && pre === 1'b0 && clkc === 1'b0 && dp === 11'd0
           && dn === 11'h7ff && calp === 20'd0 && caln === 20'd0 && selp === 20'd0 && seln === 20'd0
           && dvalid === 1'b0, $sformatf("outputs not at their reset levels %s", label));
     repeat (3) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
     #1;
-    check(pre === 1'b1 && rst === 1'b0 && smp === 1'b0, $sformatf("RST or SMP high before the first edge %s", label));
+    check(pre === 1'b0 && rst === 1'b0 && smp === 1'b0, $sformatf("PRE, RST or SMP high before the first edge %s",
+                                                            label));
     frame_start(label, edges);
     check(edges == 2, $sformatf("SMP rose at falling edge %0d after the release %s, expected 2", edges, label));
     wait_dvalid(seen);

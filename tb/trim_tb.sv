@@ -518,7 +518,7 @@ module trim_tb;
     #1;
     check(data == 10'd0 && !dvalid && trim_out == 25'd0 && !trim_done,
           $sformatf("after reset data %0d dvalid %b trim_out %h trim_done %b", data, dvalid, trim_out, trim_done));
-    check(smp == 1'b0 && rst == 1'b0 && hold == 1'b0 && pre == 1'b1 && dp == 11'd0 && calp == 20'd0 &&
+    check(smp == 1'b0 && rst == 1'b0 && hold == 1'b0 && pre == 1'b0 && dp == 11'd0 && calp == 20'd0 &&
           caln == 20'd0, "control outputs not at their reset levels");
     repeat (3) @(posedge clk);
     @(negedge clk);

@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all cosim layout test test-python test-logic converter msb-trim model crossings mismatch-corners converter-offset converter-mixed comp-sweep flow plots signoff clean
+.PHONY: all cosim layout test test-python test-logic converter msb-trim model converter-mismatch crossings mismatch-corners converter-offset converter-mixed comp-sweep flow plots signoff clean
 
 all: cosim layout
 
@@ -34,14 +34,19 @@ test-logic:
 	bash tb/run_tests.sh
 
 # Single benches while designing
+# Each shows the bench's progress, then its figures, and exits non-zero when a row misses.
 converter: cosim layout
-	$(SIGNOFF) sim signoff/huscal.toml converter --corner $(CORNER)
+	SIGNOFF=$(SIGNOFF) bash benches/run_bench.sh converter $(CORNER) build/converter --samples 0
 
 msb-trim: cosim layout
-	$(SIGNOFF) sim signoff/huscal.toml msb_trim --corner $(CORNER)
+	SIGNOFF=$(SIGNOFF) bash benches/run_bench.sh msb_trim $(CORNER) build/msb-trim --samples 0
 
 model: layout
-	$(SIGNOFF) sim signoff/huscal.toml model --corner $(CORNER)
+	SIGNOFF=$(SIGNOFF) bash benches/run_bench.sh model $(CORNER) build/model
+
+# The converter's two mismatch samples at the typical corner, as CI runs them
+converter-mismatch: cosim layout
+	$(SIGNOFF) sim signoff/huscal.toml converter --corner tt --samples 2 -j 2 --out build/converter-mismatch
 
 # Shortest benches at the crossings, outside CI
 crossings: cosim layout

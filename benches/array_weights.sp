@@ -15,6 +15,10 @@ VHKP HKP 0 dc 0 ac 0
 RKN KN HKN 1T
 VHKN HKN 0 dc 0 ac 0
 
+* D of each side floats as well
+RDP DP 0 1T
+RDN DN 0 1T
+
 * Test currents into the floating nodes
 IXP 0 XP dc 0 ac 0
 IKP 0 KP dc 0 ac 0
@@ -147,16 +151,32 @@ RCN1 SCN1 CN1 50
 VCN0 SCN0 0 dc 0 ac 0
 RCN0 SCN0 CN0 50
 
+* Dither bottom plates
+VTP2 STP2 0 dc 0 ac 0
+RTP2 STP2 TP2 50
+VTP1 STP1 0 dc 0 ac 0
+RTP1 STP1 TP1 50
+VTP0 STP0 0 dc 0 ac 0
+RTP0 STP0 TP0 50
+VTN2 STN2 0 dc 0 ac 0
+RTN2 STN2 TN2 50
+VTN1 STN1 0 dc 0 ac 0
+RTN1 STN1 TN1 50
+VTN0 STN0 0 dc 0 ac 0
+RTN0 STN0 TN0 50
+
 * Array under test
 XARRAY XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_array
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ DP DN TP2 TP1 TP0 TN2 TN1 TN0 VSS huscal_array
 
 .control
 let main = vector(11)
 let calp = vector(20)
 let caln = vector(20)
+let dith = vector(3)
 let cx = 0
 let ck = 0
 let main_moved = 0
@@ -187,6 +207,14 @@ foreach n 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alter vcn$n acmag = 0
 end
 
+* Dither plates of the P side
+foreach n 2 1 0
+  alter vtp$n acmag = 1
+  ac lin 1 10k 10k
+  let const.dith[$n] = real(v(xp) - v(xn)) / real(v(tp$n))
+  alter vtp$n acmag = 0
+end
+
 * X capacitance with K held, and the share of it that the P plates and K move
 alter rkp = 1
 alter ixp acmag = 1
@@ -202,6 +230,9 @@ alter vhkp acmag = 1
 foreach n 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alter vcp$n acmag = 1
 end
+foreach n 2 1 0
+  alter vtp$n acmag = 1
+end
 ac lin 1 10k 10k
 let const.x_moved[0] = real(v(xp))
 alter vhkp acmag = 0
@@ -210,7 +241,7 @@ foreach n 10 9 8 7 6 5 4 3 2 1 0
 end
 alter rkp = 1e12
 
-* K capacitance with X held, and the share of it that X and the cal plates move
+* K capacitance with X held, and the share of it that X, the cal plates and the dither plates move
 alter rxp = 1
 alter ikp acmag = 1
 ac lin 1 10k 10k
@@ -221,6 +252,9 @@ ac lin 1 10k 10k
 let const.k_moved[0] = real(v(kp))
 foreach n 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alter vcp$n acmag = 0
+end
+foreach n 2 1 0
+  alter vtp$n acmag = 0
 end
 alter vhxp acmag = 0
 alter rxp = 1e12
@@ -273,6 +307,13 @@ foreach n 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   echo cal_p{$n}_lsb = $&value
   let value = caln_lsb[$n]
   echo cal_n{$n}_lsb = $&value
+end
+
+* Dither plates in cal steps of C5's bit 0
+let dith_cal = dith / calp[0]
+foreach n 2 1 0
+  let value = dith_cal[$n]
+  echo dith_p{$n}_cal = $&value
 end
 
 * Extracted capacitances of XP and KP, and the parts that no plate of the design moves

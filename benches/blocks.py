@@ -80,7 +80,8 @@ def deck_from(where, path, title, replace=()):
 
 def array_deck(where):
     nets = ["xp", "xn", "kp", "kn", *simulate.bus("bp", 10).split(), *simulate.bus("bn", 10).split(),
-            *simulate.bus("cp", 19).split(), *simulate.bus("cn", 19).split()]
+            *simulate.bus("cp", 19).split(), *simulate.bus("cn", 19).split(), "dp", "dn",
+            *simulate.bus("tp", 2).split(), *simulate.bus("tn", 2).split()]
     return "\n".join([
         "* huscal array alone", f'.include "{where["header"]}"', f'.include "{where["netlist"]}"',
         f"XARRAY {' '.join(nets)} 0 huscal_array",
@@ -102,7 +103,8 @@ def deviate(capacitors, generator):
 
 
 def array_parameters(capacitors):
-    """Weights of every plate on its side's X, and the array's own capacitance on each X."""
+    """Weights of every plate on its side's X, the P side's dither plates among them, and the array's own
+    capacitance on each X."""
     plain = [(first, second, farads) for first, second, farads, *_ in capacitors]
     weights = measure.array_weights(plain)
     found = {}
@@ -112,6 +114,10 @@ def array_parameters(capacitors):
         for cap, bits in enumerate(weights[side]["cal"]):
             for bit, value in enumerate(bits):
                 found[f"array_cal_{side}[{measure.CAL_BITS * cap + bit}]"] = value
+    if "dither" not in weights["p"]:
+        raise measure.MeasureError("the array has no dither plates on dp")
+    for bit, value in enumerate(weights["p"]["dither"]):
+        found[f"array_dith[{bit}]"] = value
     totals = [sum(farads for first, second, farads in plain if f"x{side}" in (first, second) and first != second)
               for side in ("p", "n")]
     found["array_cx"] = sum(totals) / 2
@@ -126,6 +132,8 @@ def weights_of(parameters):
         cal = [[parameters[f"array_cal_{side}[{measure.CAL_BITS * cap + bit}]"] for bit in range(measure.CAL_BITS)]
                for cap in range(len(measure.TRIMMED))]
         weights[side] = {"main": main, "cal": cal}
+    if "array_dith[0]" in parameters:
+        weights["p"]["dither"] = [parameters[f"array_dith[{bit}]"] for bit in range(measure.DITHER_BITS)]
     return weights
 
 
@@ -259,12 +267,15 @@ def drive_deck(where):
         "XBOOTP vdd 0 smp vinp bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 huscal_boot",
         f"XSWP vdd 0 vref vcm smp rst hold pre msb {low}",
         "+ bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 xp kp huscal_cdac_sw",
-        "* N side held at mid-scale by sources",
-        *[f"VBN{index} bn{index} 0 0.5" for index in range(11)], "VXN xn 0 0.7", "VKN kn 0 0.7",
+        "* N side held at mid-scale, its top plates at the corner's VCM through ideal buffers",
+        *[f"VBN{index} bn{index} 0 0.5" for index in range(11)], "EXN xn 0 vcm 0 1", "EKN kn 0 vcm 0 1",
         *[f"VCP{index} cp{index} 0 0" for index in range(20)], *[f"VCN{index} cn{index} 0 0" for index in range(20)],
+        "* dither plates at VSS, D floating as after a reset",
+        "RDP dp 0 1e12", "RDN dn 0 1e12",
         "XARRAY xp xn kp kn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0",
         "+ bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0",
-        f"+ {simulate.bus('cp', 19)}", f"+ {simulate.bus('cn', 19)} 0 huscal_array",
+        f"+ {simulate.bus('cp', 19)}", f"+ {simulate.bus('cn', 19)}",
+        f"+ dp dn {' '.join(['0'] * 6)} 0 huscal_array",
         ".ic v(xp)={0.6*vdd} v(kp)={0.6*vdd}",
         ".control", "save v(bp10) v(vinp)", "tran 100p 400n",
         "meas tran track_start find v(bp10) at=159n",

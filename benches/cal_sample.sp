@@ -185,17 +185,19 @@ XSWN VDD VSS VREF VCM LO RST HI LO LO HI HI HI HI HI HI HI HI HI HI
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 XN KN huscal_cdac_sw
 
 * Cal plates, array and comparator
-XCAL VDD VSS VREF VINP VINN SMP
+XCAL VDD VSS VREF VINP VINN SMP RST LO LO LO
 + CALP19 CALP18 CALP17 CALP16 CALP15 CALP14 CALP13 CALP12 CALP11 CALP10 CALP9 CALP8 CALP7 CALP6 CALP5 CALP4 CALP3 CALP2 CALP1 CALP0
 + CALN19 CALN18 CALN17 CALN16 CALN15 CALN14 CALN13 CALN12 CALN11 CALN10 CALN9 CALN8 CALN7 CALN6 CALN5 CALN4 CALN3 CALN2 CALN1 CALN0
 + SELP19 SELP18 SELP17 SELP16 SELP15 SELP14 SELP13 SELP12 SELP11 SELP10 SELP9 SELP8 SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
 + SELN19 SELN18 SELN17 SELN16 SELN15 SELN14 SELN13 SELN12 SELN11 SELN10 SELN9 SELN8 SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 huscal_cal
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ TP2 TP1 TP0 DP TN2 TN1 TN0 DN huscal_cal
 XARRAY XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_array
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ DP DN TP2 TP1 TP0 TN2 TN1 TN0 VSS huscal_array
 XCOMP VDD VSS XN XP LO DOUT huscal_comp
 
 * Start the floating plates at about VCM

@@ -8,6 +8,7 @@ import blocks
 import measure
 import model_sim
 import simulate
+import stress
 from simulate import PERIOD, bus
 
 FRAME = 16
@@ -18,7 +19,6 @@ INPUT_EDGE = 10e-9
 COMMON_MODE = 0.5
 MACRO = "xdut"
 CORE = f"{MACRO}.xcore"
-PLATES = range(11)
 CAL_PLATES = range(20)
 BEFORE_DECISION = 1e-9
 STEP = 2e-9
@@ -26,15 +26,10 @@ TRIM_PINS = 25
 
 
 def stress_pairs():
-    """Gate and terminal of every sampling switch and reset switch, one name a pair."""
-    pairs = []
-    for side, source in (("p", "inp"), ("n", "inn")):
-        gate = f"{CORE}.xboot{side}.g"
-        pairs.append((f"sample_{side}_in", gate, source))
-        pairs += [(f"sample_{side}_{plate}", gate, f"{CORE}.b{side}{plate}") for plate in PLATES]
-        reset = f"{CORE}.xsw{side}.gr"
-        pairs += [(f"reset_{side}_{node}", reset, f"{CORE}.{node}{side}") for node in ("x", "k")]
-        pairs.append((f"reset_{side}_vcm", reset, f"{CORE}.vcm"))
+    """Two nets whose voltage is checked, one name a pair: every terminal pair of every device of the bootstrapped
+    switches and reset gate generators, and the gate of each cal sampling switch against the input and its plate."""
+    pairs = stress.macro_pairs(MACRO)
+    for side in ("p", "n"):
 
         # Cal sampling switches, both of whose instances take VINP
         # Every gate of a switch stack swings between the rails, so each is checked against the input and the plate.
@@ -151,7 +146,8 @@ def measurements(frames):
     lines += [f"meas tran supply_current avg i(vdds) from={start:.6e} to={end:.6e}",
               f"meas tran reference_current avg i(vrefs) from={start:.6e} to={end:.6e}",
               "wrdata x_difference.txt xdiff",
-              *[f"let stress_{name} = vecmax(abs(v({gate}) - v({terminal})))" for name, gate, terminal in stress_pairs()],
+              *[f"let stress_{name} = vecmax(abs({stress.across(first, second)}))"
+                for name, first, second in stress_pairs()],
               *[f"print stress_{name}" for name, _, _ in stress_pairs()]]
     return lines
 
@@ -199,9 +195,9 @@ def main():
 
     session = simulate.Session(where, "converter", deck(where, steps, arguments.offset_mv))
     if arguments.offset_mv:
-        print(f"note: comparator input device XMIP shifted by {arguments.offset_mv:g} mV")
+        print(f"note: comparator's positive input shifted by {arguments.offset_mv:g} mV")
     word, parameters, program = trim(where, session, release, arguments.codes)
-    saved = sorted({f"v({node})" for _, gate, terminal in stress_pairs() for node in (gate, terminal)})
+    saved = [f"v({node})" for node in stress.saved(stress_pairs())]
     session.command([f"save {' '.join(f'v(data{bit})' for bit in range(10))} v(dvalid) i(vdds) i(vrefs)",
                      f"save v({CORE}.xp) v({CORE}.xn) " + " ".join(saved),
                      f"tran {STEP:g} {stop:.6e} uic"])
@@ -310,9 +306,12 @@ def main():
     # Power and stress
     power = measure.power_uw([(where["vdd"], -found["supply_current"]), (where["vref"], -found["reference_current"])])
     print(f"power_uw = {power:.3f}")
+    # The row binds gate, drain and source; the bulk pairs of the bootstrapped switches stand on the pending list
     worst = max(stresses, key=lambda name: found[name])
-    print(f"note: largest gate-to-terminal voltage on {worst[len('stress_'):]}")
-    print(f"gate_stress_v = {found[worst]:.4f}")
+    print(f"note: largest terminal-pair voltage, bulk included, {found[worst]:.4f} V on {worst[len('stress_'):]}")
+    channel = max((name for name in stresses if not name.endswith(stress.BULK)), key=lambda name: found[name])
+    print(f"note: largest without the bulk terminal on {channel[len('stress_'):]}")
+    print(f"gate_stress_v = {found[channel]:.4f}")
 
 
 if __name__ == "__main__":

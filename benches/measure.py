@@ -117,40 +117,65 @@ def values(text, names):
 MAIN = 11
 TRIMMED = range(6, 11)
 CAL_BITS = 4
+DITHER_BITS = 3
 LIMIT = 15
+
+
+def solve(matrix, vector):
+    """x with matrix x = vector, by Gaussian elimination with partial pivoting; a singular matrix is an error."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-30:
+            raise MeasureError("the floating nodes of a side have no determined charge")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    result = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        result[row] = (rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))) / rows[row][row]
+    return result
 
 
 def array_weights(capacitors):
     """What one volt on each driven net of huscal_array moves its side's top plate by, as a fraction.
 
-    capacitors are (net, net, farads) in the array's own net names. X and K of a side float and couple through
-    CA, and every other net is driven, so the two nodes are solved together. Loads on X outside the array (the
-    comparator, the reset switch) scale a side's weights alike and are left out."""
+    capacitors are (net, net, farads) in the array's own net names. X, K and the dither node D of a side float,
+    and every other net is driven, so the floating nodes are solved together. An array without D gives no
+    dither weights. Loads outside the array scale a side's weights alike and are left out: on X the comparator
+    and the reset switch, on D its reset switch."""
     weights = {}
     for side in ("p", "n"):
-        top, node = f"x{side}", f"k{side}"
-        total = {top: 0.0, node: 0.0}
-        coupling = {top: {}, node: {}}
+        top, node, dither = f"x{side}", f"k{side}", f"d{side}"
         for first, second, farads in capacitors:
             if farads is None or farads != farads or farads < 0:
                 raise MeasureError(f"capacitor {first}-{second} has no valid value: {farads!r}")
+        floating = [top, node] + ([dither] if any(dither in pair[:2] for pair in capacitors) else [])
+        total = {name: 0.0 for name in floating}
+        coupling = {name: {} for name in floating}
+        for first, second, farads in capacitors:
             for here, there in ((first, second), (second, first)):
                 if here in total and there != here:
                     total[here] += farads
                     coupling[here][there] = coupling[here].get(there, 0.0) + farads
-        between = coupling[top].get(node, 0.0)
-        determinant = total[top] * total[node] - between ** 2
-        if total[top] <= 0 or total[node] <= 0 or determinant <= 0:
+        if total[top] <= 0 or total[node] <= 0:
             raise MeasureError(f"side {side} has no array on {top} and {node}")
+        matrix = [[total[a] if a == b else -coupling[a].get(b, 0.0) for b in floating] for a in floating]
 
         def moved(net):
-            return (coupling[top].get(net, 0.0) * total[node] + between * coupling[node].get(net, 0.0)) / determinant
+            return solve(matrix, [coupling[name].get(net, 0.0) for name in floating])[0]
 
         main = [moved(f"b{side}{index}") for index in range(MAIN)]
         cal = [[moved(f"c{side}{CAL_BITS * cap + bit}") for bit in range(CAL_BITS)] for cap in range(len(TRIMMED))]
         if min(main) <= 0 or min(min(bits) for bits in cal) <= 0:
             raise MeasureError(f"side {side}: a main or cal net does not reach {top}")
         weights[side] = {"main": main, "cal": cal}
+        if dither in floating:
+            weights[side]["dither"] = [moved(f"t{side}{bit}") for bit in range(DITHER_BITS)]
+            if min(weights[side]["dither"]) <= 0:
+                raise MeasureError(f"side {side}: a dither plate does not reach {top}")
     return weights
 
 
@@ -217,6 +242,26 @@ def trim_bits(code):
     if not isinstance(code, int) or abs(code) > LIMIT:
         raise MeasureError(f"not a trim code: {code!r}")
     return (16 if code < 0 else 0) | abs(code)
+
+
+def trim_gaps(found, computed):
+    """Found less computed code of each trimmed capacitor, C5 first."""
+    if len(found) != len(TRIMMED) or len(computed) != len(TRIMMED):
+        raise MeasureError(f"need {len(TRIMMED)} found and computed codes, got {len(found)} and {len(computed)}")
+    for code in (*found, *computed):
+        if not isinstance(code, int) or abs(code) > LIMIT:
+            raise MeasureError(f"not a trim code: {code!r}")
+    return [a - b for a, b in zip(found, computed)]
+
+
+def trim_gap_summary(gaps, allowed=1):
+    """Mean and rms of each capacitor's gap over the dies, and the dies whose C9 gap exceeds allowed."""
+    if not gaps or any(len(row) != len(TRIMMED) for row in gaps):
+        raise MeasureError(f"need {len(TRIMMED)} gaps a die, from at least one die")
+    columns = list(zip(*gaps))
+    return {"mean": [sum(column) / len(column) for column in columns],
+            "rms": [(sum(gap * gap for gap in column) / len(column)) ** 0.5 for column in columns],
+            "c9_misses": sum(abs(row[-1]) > allowed for row in gaps)}
 
 
 # Residue after a conversion

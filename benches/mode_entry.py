@@ -4,13 +4,13 @@ import re
 
 import measure
 import simulate
+import stress
 from simulate import PERIOD, bus
 
 MACRO = "xdut"
 CORE = "xdut.xcore"
 TRIM_PINS = 25
 SOURCE_OHMS = 1e3
-PLATES = range(11)
 CAL_PLATES = range(20)
 
 # Trim word with set plates on both sides
@@ -56,16 +56,10 @@ def mode_source():
 
 
 def stress_pairs():
-    """Gate and terminal of every sampling device: the bootstrapped switches, the reset switches and each device
-    of the cal plates' sampling switches."""
-    pairs = []
-    for side, source in (("p", "inp"), ("n", "inn")):
-        gate = f"{CORE}.xboot{side}.g"
-        pairs.append((f"sample_{side}_in", gate, source))
-        pairs += [(f"sample_{side}_{plate}", gate, f"{CORE}.b{side}{plate}") for plate in PLATES]
-        reset = f"{CORE}.xsw{side}.gr"
-        pairs += [(f"reset_{side}_{node}", reset, f"{CORE}.{node}{side}") for node in ("x", "k")]
-        pairs.append((f"reset_{side}_vcm", reset, f"{CORE}.vcm"))
+    """Two nets whose voltage is checked, one name a pair: every terminal pair of every device of the bootstrapped
+    switches and reset gate generators, and the gate of each device of the cal plates' sampling switches against
+    its two ends."""
+    pairs = stress.macro_pairs(MACRO)
     for side in ("p", "n"):
         cell = f"{CORE}.xcal.xcal{side}"
         for bit in CAL_PLATES:
@@ -79,17 +73,6 @@ def stress_pairs():
                 pairs += [(f"cal_{side}{bit}_{device}_{end}", gate, terminal)
                           for end, terminal in (("a", first), ("b", second))]
     return pairs
-
-
-def worst(found, names):
-    """The name whose value is largest; a missing or unset value is an error."""
-    if not names:
-        raise measure.MeasureError("no stress figures to compare")
-    for name in names:
-        value = found.get(name)
-        if value is None or value != value:
-            raise measure.MeasureError(f"{name} has no value")
-    return max(names, key=lambda name: found[name])
 
 
 def moments(output):
@@ -128,11 +111,11 @@ def main():
                       f"{stop * 1e6:.2f} us")
 
     session = simulate.Session(where, "mode_entry", deck(where, word))
-    saved = sorted({f"v({node})" for _, gate, terminal in pairs for node in (gate, terminal)})
+    saved = [f"v({node})" for node in stress.saved(pairs)]
     session.command([f"save v({MACRO}.smp) v({MACRO}.rst) v(tmode) v(rst_n) " + " ".join(saved),
                      f"tran 2n {stop:.6e} uic"])
-    lines = [line for name, gate, terminal in pairs
-             for line in (f"let across_{name} = abs(v({gate}) - v({terminal}))",
+    lines = [line for name, first, second in pairs
+             for line in (f"let across_{name} = abs({stress.across(first, second)})",
                           f"meas tran stress_{name} max across_{name}")]
     lines += [f"let plate_{side}{bit} = vecmax(v({CORE}.c{side}{bit}))" for side, bit in plates]
     lines += [f"print plate_{side}{bit}" for side, bit in plates]
@@ -149,16 +132,19 @@ def main():
         raise measure.MeasureError(f"a set cal plate never rose above {lowest:.3f} V, so it never sampled the input")
 
     # Worst device of each group and overall
-    for group in ("sample", "reset", "cal"):
-        largest = worst(found, [name for name in stresses if name.startswith(f"stress_{group}_")])
-        print(f"note: {group} devices: largest gate-to-terminal voltage {found[largest]:.4f} V on "
+    for group in ("boot", "reset", "cal"):
+        largest = stress.largest(found, [name for name in stresses if name.startswith(f"stress_{group}_")])
+        print(f"note: {group} devices: largest terminal-pair voltage {found[largest]:.4f} V on "
               f"{largest[len('stress_'):]}")
-    largest = worst(found, stresses)
+    # Bind gate, drain and source; the bulk pairs of the bootstrapped switches stand on the pending list
+    bulk = stress.largest(found, stresses)
+    print(f"note: largest terminal-pair voltage, bulk included, {found[bulk]:.4f} V on {bulk[len('stress_'):]}")
+    largest = stress.largest(found, [name for name in stresses if not name.endswith(stress.BULK)])
     when = moments(output).get(largest)
     if when is None:
         raise measure.MeasureError(f"ngspice gave no time for {largest}")
     cycle = (when - simulate.first_edge()) / PERIOD
-    print(f"note: largest gate-to-terminal voltage on {largest[len('stress_'):]}, at {when * 1e6:.4f} us "
+    print(f"note: largest without the bulk terminal on {largest[len('stress_'):]}, at {when * 1e6:.4f} us "
           f"({cycle:.2f} clock cycles after edge 0)")
     print(f"gate_stress_v = {found[largest]:.4f}")
 

@@ -82,6 +82,8 @@ def main():
     trimmed, untrimmed, conversions, cycles_run = [], [], 0, 0
     patterns = {"trimmed": [], "untrimmed": []}
     offsets = []
+    gaps = {"": [], "_half_noise": []}
+    trim_lengths = []
     for seed in range(1, arguments.seeds + 1):
         generator = numpy.random.default_rng(seed)
         die = blocks.array_parameters(blocks.deviate(capacitors, generator))
@@ -92,6 +94,9 @@ def main():
         found = model_sim.run(program, folder / "trim", {**trim, **die, "comp_offset": offset, "seed": seed},
                               ["trim"])
         word = found["trim_out"]
+        quiet = model_sim.run(program, folder / "trim_half_noise",
+                              {**trim, **die, "comp_offset": offset, "comp_noise": trim["comp_noise"] / 2,
+                               "seed": seed}, ["trim"])
         result = model_sim.run(program, folder / "sine", {**corner, **die, "comp_offset": offset, "seed": seed},
                                [f"trim_in {word}", *converts, f"sine {amplitude:.6f} {cycles} {POINTS}",
                                 "trim_in 0", *converts, f"sine {amplitude:.6f} {cycles} {POINTS}"])
@@ -106,9 +111,13 @@ def main():
                                                   where["vref"]))
         offsets.append(set_plate_offset(word, blocks.weights_of(die), where["vref"]))
         conversions += len(codes)
-        cycles_run += found["cycles"] + result["cycles"]
+        cycles_run += found["cycles"] + quiet["cycles"] + result["cycles"]
+        trim_lengths.append(found["trim_cycles"][0])
         walk = measure.trim_walk(*measure.lsb_weights(blocks.weights_of(die)))
+        gaps[""].append(measure.trim_gaps(measure.word_codes(word), walk["codes"]))
+        gaps["_half_noise"].append(measure.trim_gaps(measure.word_codes(quiet["trim_out"]), walk["codes"]))
         print(f"note: seed {seed}: trim codes C5 to C9 {measure.word_codes(word)}, computed {walk['codes']}, "
+              f"with half the comparator noise {measure.word_codes(quiet['trim_out'])}; "
               f"SNDR {trimmed[-1]:.2f} dB trimmed, {untrimmed[-1]:.2f} dB untrimmed")
         print(f"note: seed {seed}: pattern worst code {patterns['trimmed'][-1]['code_error']:.3f} LSB trimmed, "
               f"{patterns['untrimmed'][-1]['code_error']:.3f} untrimmed; gain {patterns['trimmed'][-1]['gain']:+.3f} "
@@ -130,6 +139,23 @@ def main():
         print(f"gain_rms{suffix}_lsb = {rms([figures['gain'] for figures in patterns[name]]):.4f}")
         print(f"note: {misses} of {len(patterns[name])} seeds {name} have a code of the pattern beyond 1 LSB after "
               f"offset removal; worst gain {max(abs(figures['gain']) for figures in patterns[name]):.3f} LSB of span")
+
+    # Trim codes against the codes computed from each seed's capacitances
+    # Both trims run at the trim's conditions on the same seeds, the second with half the comparator's noise.
+    for suffix, label in (("", "the comparator's noise"), ("_half_noise", "half the comparator's noise")):
+        summary = measure.trim_gap_summary(gaps[suffix])
+        print(f"c9_trim_misses{suffix} = {summary['c9_misses']}")
+        for cap, (mean, spread) in enumerate(zip(summary["mean"], summary["rms"])):
+            print(f"trim_gap_rms_c{5 + cap}{suffix} = {spread:.4f}")
+            print(f"trim_gap_mean_c{5 + cap}{suffix} = {mean:.4f}")
+        print(f"note: with {label}, {summary['c9_misses']} of {len(gaps[suffix])} seeds have a C9 code more than "
+              f"1 cal LSB from the computed code; largest gap C5 to C9 "
+              + " ".join(str(max(abs(row[cap]) for row in gaps[suffix])) for cap in range(5)))
+    print(f"trim_cycles = {max(trim_lengths)}")
+    print(f"note: the trim takes {min(trim_lengths)} to {max(trim_lengths)} clock cycles from TRIM_MODE rising to "
+          f"TRIM_DONE, {max(trim_lengths) * simulate.PERIOD * 1e6:.1f} us at 16 MHz, with the start-up wait after "
+          f"reset")
+
     # Offset that the trim word adds, the set plates' common mode among it
     # The set plates take half the summed correction from the input common mode, and the corrected DAC's
     # mid-scale moves by as much, so what is left is the offset of the residues with and without the word.

@@ -17,6 +17,7 @@ WORD_LIMIT = 1 << 25
 CODES = 1024
 
 TRIM_LINE = re.compile(r"^trim_out (\d+)$")
+TRIM_CYCLES_LINE = re.compile(r"^trim_cycles (\d+)$")
 CODE_LINE = re.compile(r"^code (\d+) ([-+]?\d+\.\d+)$")
 CYCLES_LINE = re.compile(r"^cycles (\d+)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -111,16 +112,21 @@ def write_job(path, job):
 
 
 def parse(text, trims, conversions):
-    """Trim words, codes with their residues and the cycle count of an out file; anything else is an error."""
+    """Trim words with their lengths in clock cycles, codes with their residues and the cycle count of an out file;
+    anything else is an error."""
     lines = text.splitlines()
     if not lines or lines[-1] != "done":
         raise ModelError("the model run did not finish: no 'done' line at the end")
-    words, codes, cycles = [], [], []
+    words, lengths, codes, cycles = [], [], [], []
     for number, line in enumerate(lines[:-1], 1):
         if found := TRIM_LINE.match(line):
             if int(found[1]) >= WORD_LIMIT:
                 raise ModelError(f"line {number}: trim word {found[1]} has more than 25 bits")
             words.append(int(found[1]))
+        elif found := TRIM_CYCLES_LINE.match(line):
+            if len(lengths) != len(words) - 1:
+                raise ModelError(f"line {number}: a trim length that follows no trim word")
+            lengths.append(int(found[1]))
         elif found := CODE_LINE.match(line):
             if int(found[1]) >= CODES:
                 raise ModelError(f"line {number}: code {found[1]} has more than 10 bits")
@@ -129,10 +135,11 @@ def parse(text, trims, conversions):
             cycles.append(int(found[1]))
         else:
             raise ModelError(f"line {number} of the model's output is garbled: {line!r}")
-    if len(words) != trims or len(codes) != conversions or len(cycles) != 1:
-        raise ModelError(f"the model gave {len(words)} trim words, {len(codes)} codes and {len(cycles)} cycle counts "
-                         f"for {trims} trims and {conversions} conversions")
-    return {"trim_outs": words, "trim_out": words[-1] if words else None, "codes": codes, "cycles": cycles[0]}
+    if len(words) != trims or len(lengths) != trims or len(codes) != conversions or len(cycles) != 1:
+        raise ModelError(f"the model gave {len(words)} trim words, {len(lengths)} trim lengths, {len(codes)} codes and "
+                         f"{len(cycles)} cycle counts for {trims} trims and {conversions} conversions")
+    return {"trim_outs": words, "trim_out": words[-1] if words else None, "trim_cycles": lengths, "codes": codes,
+            "cycles": cycles[0]}
 
 
 def run(program, folder, parameters, job):

@@ -25,15 +25,18 @@ XSWN VDD VSS VREF VCM LO RST HI LO LO HI HI HI HI HI HI HI HI HI HI
 XCALP VDD VSS VREF LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
-+ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0 huscal_cal_sw
++ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
++ RST LO LO LO TP2 TP1 TP0 DP huscal_cal_sw
 XCALN VDD VSS VREF LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 huscal_cal_sw
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ RST LO LO LO TN2 TN1 TN0 DN huscal_cal_sw
 XARRAY XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_array
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ DP DN TP2 TP1 TP0 TN2 TN1 TN0 VSS huscal_array
 XCOMP VDD VSS XP XN LO DOUT huscal_comp
 
 * Test current through the X switch

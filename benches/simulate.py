@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import measure
@@ -60,27 +62,25 @@ def includes(where):
 
 
 def offset_variant(offset_mv):
-    """huscal_core and huscal as built, or copies whose comparator has the threshold of one input device shifted.
+    """huscal_core and huscal as built, or copies whose comparator sees its positive input shifted.
 
     Returns the extra subcircuit lines and the names of the core and of the macro to instantiate."""
     if not offset_mv:
         return [], "huscal_core", "huscal"
-    comparator = (ROOT / "cells" / "huscal_comp.spice").read_text()
     macro = (ROOT / "cells" / "huscal.spice").read_text()
-    comparator_body = re.search(r"(?ms)^\.subckt huscal_comp\b.*?^\.ends\b[^\n]*", comparator)
     core_body = re.search(r"(?ms)^\.subckt huscal_core\b.*?^\.ends huscal_core\b", macro)
     top_body = re.search(r"(?ms)^\.subckt huscal\b.*?^\.ends huscal\b", macro)
-    device = re.compile(r"(?m)^XMIP (\S+) INP ")
-    if (not comparator_body or not device.search(comparator_body[0]) or not core_body
-            or " huscal_comp\n" not in core_body[0] or not top_body or " huscal_core\n" not in top_body[0]):
-        raise BenchError("the comparator's input device or its instances were not found, so no offset can be forced")
+    instance = re.compile(r"(?m)^(XCOMP \S+ \S+ )(\S+)( .* huscal_comp)$")
+    if not core_body or len(instance.findall(core_body[0])) != 1 or not top_body or " huscal_core\n" not in top_body[0]:
+        raise BenchError("the comparator's instance in huscal_core was not found, so no offset can be forced")
 
-    # Shift the threshold of XMIP by a source in series with its gate
-    shifted = device.sub(f"VSHIFT INP INP_SHIFTED {offset_mv}m\nXMIP \\1 INP_SHIFTED ", comparator_body[0])
-    shifted = shifted.replace("huscal_comp", "huscal_comp_offset")
-    core = core_body[0].replace(" huscal_comp\n", " huscal_comp_offset\n").replace("huscal_core", "huscal_core_offset")
+    # Shift the comparator's positive input by a source in series with it
+    # The comparator stays the one in the supplied netlist, drawn or not, and its inputs draw no DC current.
+    core = instance.sub(lambda found: f"VSHIFT {found[2]} {found[2]}_SHIFTED {offset_mv}m\n"
+                                      f"{found[1]}{found[2]}_SHIFTED{found[3]}", core_body[0])
+    core = core.replace("huscal_core", "huscal_core_offset")
     top = re.sub(r"\bhuscal\b", "huscal_offset", top_body[0]).replace(" huscal_core\n", " huscal_core_offset\n")
-    return (shifted + "\n" + core + "\n" + top).split("\n"), "huscal_core_offset", "huscal_offset"
+    return (core + "\n" + top).split("\n"), "huscal_core_offset", "huscal_offset"
 
 
 PERIOD = 62.5e-9
@@ -141,19 +141,33 @@ def check(output, log, deck):
         raise BenchError(f"ngspice failed on {deck}: {found[0].strip()}; see {log}")
 
 
+TRANSIENT = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.I | re.M)
+
+
+def simulated(text):
+    """The stop time of the transient in a deck or in control lines, or an empty string where it is a variable."""
+    found = TRANSIENT.search(text)
+    try:
+        stop = netlist.number(found[1]) if found else None
+    except measure.MeasureError:
+        stop = None
+    return f", {stop * 1e6:.4g} us of transient" if stop else ""
+
+
 def run(where, name, text):
     """Run one deck in the bench's folder and return its output; any ngspice error is fatal."""
     deck = where["dir"] / f"{name}.sp"
     deck.write_text(text)
     log = where["dir"] / f"{name}.log"
-    progress(f"ngspice {deck.name} at {where['name']}")
+    progress(f"ngspice {deck.name} at {where['name']}{simulated(text)}")
+    started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where["dir"], capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit code {done.returncode}; see {log}")
     check(output, log, deck.name)
-    progress(f"ngspice {deck.name} done")
+    progress(f"ngspice {deck.name} done in {time.monotonic() - started:.0f} s")
     return output
 
 
@@ -178,23 +192,45 @@ class Session:
         """Send control lines and return what ngspice printed for them; any error is fatal."""
         self.count += 1
         marker = f"huscal_step_{self.count}_done"
-        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
+        transient = simulated("\n".join(lines))
+        if transient:
+            progress(f"ngspice {self.deck.name} step {self.count}{transient}")
+        started = time.monotonic()
+
+        # Write the lines from a thread of their own
+        # A long block of measures fills the output pipe before ngspice has read all of its input, and a writer
+        # that waits for the input to drain would then wait on ngspice, which waits on the reader.
+        failed = []
+        writer = threading.Thread(target=self.send, args=("\n".join([*lines, f"echo {marker}"]) + "\n", failed))
+        writer.start()
         output = []
         while True:
             line = self.process.stdout.readline()
             if not line:
+                writer.join()
                 self.log.write("".join(output))
                 self.log.close()
                 raise BenchError(f"ngspice stopped during step {self.count} of {self.deck.name}; see {self.log_path}")
             if line.strip() == marker:
                 break
             output.append(line)
+        writer.join()
+        if failed:
+            raise BenchError(f"sending step {self.count} to ngspice failed: {failed[0]}")
         text = "".join(output)
         self.log.write(text)
         self.log.flush()
         check(text, self.log_path, self.deck.name)
+        if transient:
+            progress(f"ngspice {self.deck.name} step {self.count} done in {time.monotonic() - started:.0f} s")
         return text
+
+    def send(self, text, failed):
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except OSError as error:
+            failed.append(error)
 
     def close(self):
         self.process.stdin.write("quit\n")

@@ -55,17 +55,19 @@ XSWP VDD VSS VREF VCM SMP RST HOLD PRE MSBP C8P LO LO LO LO LO LO LO LO LO
 + BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 XP KP huscal_cdac_sw
 XSWN VDD VSS VREF VCM SMP RST HOLD PRE MSBN C8N HI HI HI HI HI HI HI HI HI
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 XN KN huscal_cdac_sw
-XCAL VDD VSS VREF VINP VINN SMP
+XCAL VDD VSS VREF VINP VINN SMP RST LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 huscal_cal
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ TP2 TP1 TP0 DP TN2 TN1 TN0 DN huscal_cal
 XARRAY XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_array
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ DP DN TP2 TP1 TP0 TN2 TN1 TN0 VSS huscal_array
 XCOMP VDD VSS XP XN CLKC DOUT huscal_comp
 
 * Start the floating top plates near VCM

@@ -1,6 +1,4 @@
 * huscal capacitor array
-* Both sides' binary arrays of 1024 units, the cal arrays on K and the coupling capacitor CA.
-* Drawn 193.76 um x 140.96 um; bottom group's share within 0.003% (array_weights, extracted).
 
 * Unit capacitor
 * 1.145 um square is the smallest that clears MIM.f (1.30 um2), about 2.15 fF with its fringe.
@@ -57,9 +55,9 @@ X1 top bottom huscal_cu256
 X2 top bottom huscal_cu256
 .ends huscal_cu512
 
-* One side: main DAC, cal arrays and coupling capacitor
+* One side: main DAC, cal arrays, coupling capacitor and dither plates
 .subckt huscal_half X K B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
-+ C19 C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 VSS
++ C19 C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 D T2 T1 T0 VSS
 
 * Main capacitors C9..C0 and the dummy
 XM10 X B10 huscal_cu512
@@ -103,14 +101,25 @@ XA64 X K huscal_cu64
 XA8 X K huscal_cu8
 XA4 X K huscal_cu4
 XA2 X K huscal_cu2
+
+* Dither plates on D, and one unit from D to K
+* D holds about 8 units, so a plate of n units weighs n/8 of a cal unit on K: an eighth, a quarter and a half
+* of C5's cal step. K faces the coupling unit's top plate and D its bottom plate, so the bottom plate's
+* parasitic loads D, which only scales the three weights alike. The N side carries the same as a dummy load,
+* so that both K nodes see the same capacitance.
+XD K D huscal_cu
+XT2 D T2 huscal_cu4
+XT1 D T1 huscal_cu2
+XT0 D T0 huscal_cu
 .ends huscal_half
 
 .subckt huscal_array XP XN KP KN BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
++ DP DN TP2 TP1 TP0 TN2 TN1 TN0 VSS
 XSIDEP XP KP BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
-+ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0 VSS huscal_half
++ CP19 CP18 CP17 CP16 CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0 DP TP2 TP1 TP0 VSS huscal_half
 XSIDEN XN KN BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 VSS huscal_half
++ CN19 CN18 CN17 CN16 CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0 DN TN2 TN1 TN0 VSS huscal_half
 .ends huscal_array

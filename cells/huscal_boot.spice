@@ -1,6 +1,4 @@
 * huscal bootstrapped sampling switches
-* Tracks the input on all eleven bottom plates of one side through bootstrapped NMOS switches.
-* Full-scale step settles to 0.0014 LSB at tt and 0.041 LSB at ff_hot (track_step, extracted array).
 
 .subckt huscal_boot VDD VSS SMP VIN B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 
@@ -17,7 +15,7 @@ XCB CT CB cap_cmim w=16u l=16u
 * G charging from CT drags both below VSS, which overstresses XMPS.
 XMDP SMPD SMPB VDD VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, slow rising edge
 XMDN SMPD SMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMEP SMPBD SMPD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMEP SMPBD SMPD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ lets GC fall before CB and G are pulled
 XMEN SMPBD SMPD VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, slow falling edge
 
 * Recharge the capacitor to VDD while off
@@ -25,23 +23,33 @@ XMEN SMPBD SMPD VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p p
 * narrow because its gate sits at CT while on: with VIN near VSS, CT ends some 80 mV below VDD and
 * the first cut's 1/0.13 um device conducted from VDD into the input at ff, 125 C and 1.08 V. With
 * XMPU below, input_leakage there fell from 0.109 to 0.080 LSB (79 nA of leakage difference a side).
-XMCH CT G VDD CT sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ refills CT in the 750 ns off: track_step 0.041 LSB at ff_hot
-XMCL CB SMPBD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMCH CT G VDD CT sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ refills CT in the 750 ns off: track_step 0.073 LSB at ff_hot
+XMCL CB SMPBD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ at 1u XMPS saw 1.58 V as CB dipped at turn-on, ff_hot
 
 * Connect the capacitor across gate and input while on
+* XMIN and XMPF take a gate of their own, GC, which falls first when SMP falls. With XMIN off, CB can be
+* pulled to VSS without loading the input, and CT and G fall with it before G is pulled down. On one shared
+* gate, XMON kept feeding CT into G while XMOC pulled it down, and XMOC saw 1.77 V from drain to source.
 XMON G P CT CT sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ lifts G in a fraction of a ns
-XMIN CB G VIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ CB follows VIN well inside the track window
+XMONC GC P CT CT sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small, so XMCC overpowers it at turn-off
+XMIN CB GC VIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ CB follows VIN well inside the track window
 
 * Steer the gate of XMON
 * P starts from CB, not VSS, so XMON never sees VIN + VDD across its oxide.
 XMPU P SMP VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long: P follows VIN while on, and leaks from VDD
 XMPS P SMP CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMPF P G CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPF P GC CB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* Pull the gate to VSS while off
-* The cascode at VDD keeps the boosted gate off the oxide of XMOF.
+* Pull GC to VSS as soon as SMP falls
+* The cascodes at VDD keep the boosted gates off the oxide of the devices below them.
+XMCC GC VDD OFFC VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ wide, so OFFC stays up while GC falls
+XMCF OFFC SMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ narrow, sets the pull-down current
+
+* Pull G to VSS after GC
+* XMOF breaks the path as soon as SMP rises, and XMOD completes it only when SMPBD rises, once GC is down.
 XMOC G VDD OFF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ discharges G within 1 ns of SMP falling
-XMOF OFF SMPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMOF OFF SMPB OFF2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMOD OFF2 SMPBD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * Sampling switches
 * Width follows the plate, so every plate tracks with one time constant. Below 0.25 um the
@@ -63,5 +71,6 @@ CWG G VSS 10f
 CWCT CT VSS 3f
 CWCB CB VSS 3f
 CWP P VSS 1f
+CWGC GC VSS 2f
 
 .ends huscal_boot

@@ -1,4 +1,4 @@
-* huscal cal plate drivers and sampling switches
+* huscal cal plate drivers, sampling switches and dither plates
 
 * One cal plate
 * A set plate (SEL high) tracks VIN while SMPR is high. Its driver lets go of it while ENB is high, from
@@ -45,10 +45,33 @@ CWSB SB VSS 0.3f
 
 .ends huscal_cal_sw_bit
 
+* One dither plate
+* The plate takes DTH while EN is high and VSS otherwise. Like the cal drivers, the pull-up source is VREF
+* with its well on VDD.
+.subckt huscal_cal_sw_dither VDD VSS VREF EN DTH T
+
+* Gate the bit with the enable
+XMAP TB DTH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum NAND, two gates
+XMBP TB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMAN TB DTH NM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ twice minimum, two in series
+XMBN NM EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* Drive the plate
+XMOP T TB VREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 3.3 times the NMOS for equal resistance at VREF and VSS
+XMON T TB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum: the largest plate holds 4 units and a short bus
+
+* Wire estimates until the cell is drawn
+CWTB TB VSS 0.3f
+CWNM NM VSS 0.3f
+CWT T VSS 1f
+
+.ends huscal_cal_sw_dither
+
 .subckt huscal_cal_sw VDD VSS VREF VIN VDUM SMP
 + SEL19 SEL18 SEL17 SEL16 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
 + CAL19 CAL18 CAL17 CAL16 CAL15 CAL14 CAL13 CAL12 CAL11 CAL10 CAL9 CAL8 CAL7 CAL6 CAL5 CAL4 CAL3 CAL2 CAL1 CAL0
 + K19 K18 K17 K16 K15 K14 K13 K12 K11 K10 K9 K8 K7 K6 K5 K4 K3 K2 K1 K0
++ RST DTH2 DTH1 DTH0 T2 T1 T0 D
 
 * Delay the falling edge of SMP into ENB
 * The starved pull-up of SD holds ENB for about 1 ns after SMP falls, so the switches are open before any
@@ -122,7 +145,49 @@ XDP3A VDUM VDD D3 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u 
 XDP3B D3 VDD VSS VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u m=5
 CWD3 D3 VSS 1.5f
 
+* Order the reset of D against the dither plates
+* RD follows RST about 1 ns late on both edges. The plates take DTH only while RST and RD are both low, and the
+* switch closes only while both are high. When RST rises, the plates fall to VSS before D is tied, so D only
+* returns to VSS and never falls below it with the switch on, which would put VDD plus the step across its gate.
+* When RST falls, D floats before the plates step, and the step comes after the X and K switches have opened.
+XMQ1P RDB RST VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, holds RD high about 1 ns after RST falls
+XMQ1N RDB RST VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ starved, four times the PMOS length against its higher mobility; at 2 um the gap after RST rose was 0.3 ns
+XMQ2P RD RDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ squares up the slow edge
+XMQ2N RD RDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMQ3P RSTB RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter, two gates
+XMQ3N RSTB RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* Enable the dither plates while RST and RD are low
+XMQ4P QM RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ NOR2, fans out to 3 NAND gates
+XMQ5P DEN RD QM VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMQ4N DEN RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMQ5N DEN RD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* Close the switch while RST and RD are high
+XMQ6P GM RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ NOR2 into one minimum gate
+XMQ7P GD RDB GM VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMQ6N GD RSTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMQ7N GD RDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* Reset switch of D
+* D stays between VSS and about 0.8 V, so an NMOS to VSS suffices. Minimum size: D holds about 22 fF, and
+* the smallest junction on D keeps the load outside the extracted weights small.
+XMRD D GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* Dither plates
+XT2 VDD VSS VREF DEN DTH2 T2 huscal_cal_sw_dither
+XT1 VDD VSS VREF DEN DTH1 T1 huscal_cal_sw_dither
+XT0 VDD VSS VREF DEN DTH0 T0 huscal_cal_sw_dither
+
 * Wire estimates until the cell is drawn
+CWRDB RDB VSS 2f
+CWRD RD VSS 0.5f
+CWRSTB RSTB VSS 0.5f
+CWQM QM VSS 0.3f
+CWGM GM VSS 0.3f
+CWDEN DEN VSS 1f
+CWGD GD VSS 0.5f
+CWD D VSS 0.5f
 CWEN EN VSS 5f
 CWENB ENB VSS 5f
 CWSMPR SMPR VSS 5f

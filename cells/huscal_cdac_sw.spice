@@ -1,6 +1,4 @@
 * huscal bottom-plate drivers and top-plate reset
-* Drives each bottom plate to VREF or VSS for the search and resets X and K to VCM while tracking.
-* Reset switch 237 ohm at tt and 326 ohm at ss_cold against 2 kohm allowed (reset_switch).
 
 * One bottom-plate driver
 * The PMOS pulls the plate to VREF when HE and D, or PE. The NMOS pulls it to VSS when NEB is

@@ -1,6 +1,4 @@
 * huscal comparator
-* Integrating NMOS preamplifier into a StrongARM latch clocked by CLKC, with an SR latch that holds DOUT.
-* Resolves 1 mV in 2.64 ns at tt (3.36 ns at ss_cold); noise 0.099 mV rms; offset sigma 0.93 mV (comp_offset).
 
 .subckt huscal_comp VDD VSS INP INN CLKC DOUT
 

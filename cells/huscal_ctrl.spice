@@ -1,6 +1,4 @@
 * huscal SAR logic, cosimulated
-* Loads sar_ctrl alone, built by make cosim, as a d_cosim model for the MSB trim bench, which drives its engine.
-* One clock of 16 MHz; outputs switch 200 ps after each edge.
 
 .model sar_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=200p
 

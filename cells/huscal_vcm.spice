@@ -1,6 +1,4 @@
 * huscal common-mode source
-* Resistive divider that sets VCM at 0.6 VDD for the top-plate reset, with its decoupling.
-* About 22 kohm Thevenin and 13 uA at 1.2 V, so VCM settles within the three warm-up frames (converter).
 
 .subckt huscal_vcm VDD VSS VCM
 

@@ -270,3 +270,73 @@ come with power-down and the background mode are not built yet.
      - ``tb/logic_bench.sv`` case ``sel_follows_sign``; bench ``cal_sample`` (every bit of both sides, row
        ``cal_sample``); row ``trim_gain_change`` on transistors (sample 1 has negative codes, sample 2 positive)
        and ``trim_gain_change_mixed`` (a word of both signs on the nominal die).
+
+Review of the landed design
+===========================
+
+The design as it landed was read again, with runs, and the source of every figure was traced. The cases below are
+those of the trim, the circuits and the benches; the precharge edge comes with the comparator's change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Each role's search resolves whole cal steps and the comparator's noise is too small to dither them, so each
+       averaged difference is off by about 0.085 cal LSB rms, and the carry sums these into C9's code: 2 cal LSB
+       from the computed code on 8 of 100 model seeds at tt.
+     - serious
+     - Three dither plates on the P side (an eighth, a quarter and a half of a cal step) step with each role's swap
+       by a level that cycles through the eight eighths across the pairs, the same in both roles; 64, 64, 32, 16 and
+       16 pairs for C5 to C9.
+     - Model rows ``trim_c9_code`` and ``trim_c9_code_half_noise`` at every corner (at most 1 of 100 seeds beyond
+       1 cal LSB), with the rms and mean of found minus computed for each capacitor; bench ``dither_step`` (rows
+       ``dither_weights``, ``dither_preset``, ``dither_order``, ``dither_stress``); array rows ``array_dither_0`` to
+       ``array_dither_2``; ``tb/trim_tb.sv`` and ``tb/measure_tb.sv`` cases on the dither's timing and levels.
+   * - A1
+     - When SMP falls, the bootstrap's gate pull-down XMOC sees 1.770 V from drain to source at ss_cold, while XMON
+       still feeds CT into the gate, every frame.
+     - moderate
+     - XMIN and XMPF take their gate from a node that is pulled down first, and the gate's pull-down waits on the
+       delayed SMP.
+     - Bench ``switch_stress`` over every pair of gate, drain and source of every device of huscal_boot and the
+       reset gate generator (row ``switch_terminal_stress``) and with the bulk included (row
+       ``switch_bulk_stress``, listed as unmet); the converter and mode_entry stress rows over the same pairs.
+   * - A2
+     - VREF ahead of VDD drives milliamperes into VDD through the plate drivers' source-to-well junctions.
+     - moderate
+     - The datasheet's power-up order: VDD first, VREF at most VDD + 0.3 V.
+     - Bench ``power_up``: VDD ramped with VREF inside the rule, row ``power_up_reference``.
+   * - B1
+     - track_step and input_leakage took X's weight against the plates as a constant.
+     - minor
+     - Both read it from a step of C8 or C9 on the extracted array at the corner.
+     - The benches' own figures.
+   * - B2
+     - The plate-drive block run held the N side's top plate and K at a fixed 0.7 V.
+     - minor
+     - Ideal buffers hold them at the corner's VCM.
+     - The model's and converter's block runs.
+   * - B3
+     - The forced-offset variant took the comparator from cells/ and would bypass the drawn comparator.
+     - minor
+     - A source in series with the comparator's positive input inside a copy of huscal_core; the comparator is the
+       one that signoff supplies.
+     - Benches ``msb_offset`` and ``converter_offset``.
+   * - B4
+     - Each cell file opened with lines of results under its title.
+     - minor
+     - The title stands alone; the figures stand in the datasheet and README.
+     - Reading of cells/.
+   * - B5
+     - ``make converter`` on a clean clone printed nothing for 24 minutes and ended in a make error, since a listed
+       miss made signoff sim exit non-zero.
+     - moderate for a new user
+     - The target runs the pattern at tt alone, follows the bench's log and ends with the rows and the run folder;
+       the README says what the exit status means, and ``make converter-mismatch`` runs the samples.
+     - ``make converter`` on this tree.

@@ -22,7 +22,7 @@ set_input_delay -clock clk -clock_fall -min 0 [get_ports dout]
 
 # Analog core drive
 # The DAC settles in the rest of the high phase, so these must be valid 5 ns after the rising edge.
-set core_outputs [get_ports {smp rst hold pre dp[*] dn[*] calp[*] caln[*] selp[*] seln[*]}]
+set core_outputs [get_ports {smp rst hold pre dp[*] dn[*] calp[*] caln[*] selp[*] seln[*] dth[*]}]
 set_output_delay -clock clk -max [expr {$clk_period - 5}] $core_outputs
 set_output_delay -clock clk -min 0 $core_outputs
 

@@ -58,6 +58,20 @@ LEFT_COLUMNS = [
 MIRROR_NET = {"B1": "B0"}
 CENTRE_ROW = ROWS // 2
 
+# Dither block left of the cal strip, under a TopMetal1 sheet of its own (D)
+# Plates of 4, 2 and 1 units step D, and one unit couples D to K. With about 8 units on D, the 1-unit plate
+# weighs an eighth of a cal unit on K. Two columns by four rows, bottom row first and the column nearer the cal
+# strip last. The tie brings D down to the track that reaches the coupling unit's bottom plate.
+DITHER_UNITS = {"T2": 4, "T1": 2, "T0": 1}
+DITHER_PLACE = {
+    (0, 0): "T2", (0, 1): "T2",
+    (1, 0): "T1", (1, 1): "T2",
+    (2, 0): "T1", (2, 1): "D",
+    (3, 0): "T0", (3, 1): "T2",
+}
+DITHER_NETS = list(DITHER_UNITS)
+TIE_SLOT = len(SLOTS) - 1
+
 
 def spread(counts, rows, column):
     """Spread each net's units evenly down a column, with a phase that changes from column to column."""
@@ -112,6 +126,9 @@ def check_units(place, cal_place):
     wanted = MAIN_UNITS | {net: 2 ** (int(net[1:]) % 4) for net in CAL_NETS} | {"TIE": 1}
     if counts != wanted:
         raise SystemExit(f"placement gives {counts}, the schematic {wanted}")
+    dither = {net: list(DITHER_PLACE.values()).count(net) for net in DITHER_PLACE.values()}
+    if dither != DITHER_UNITS | {"D": 1}:
+        raise SystemExit(f"dither block gives {dither}, the schematic {DITHER_UNITS}")
 
 
 def box(x1, y1, x2, y2):
@@ -169,7 +186,16 @@ def leaf_cells(drawing):
 
     # Guard: bare plate on VSS, since a MIM there would load X by 2.4 fF a place
     guard = drawing.cell("huscal_guard", [(METAL5, plate)] + solid)
-    return {"unit": unit, "pads": pads, "dummy": dummy, "tie": tie, "vss_tie": vss_tie, "guard": guard}
+
+    # Small tie of D, just covering its TopVia1 and the last slot's Via4
+    # A whole plate coupled 0.5 fF into each dither plate beside it, which made the 1-unit plate the lightest
+    # per unit by 10%.
+    small_tie = drawing.cell("huscal_tie_dither", [
+        (METAL5, box(-310, -310, SLOTS[-1] + 200, 400)),
+        (TOPVIA1, box(-210, -210, 210, 210)),
+    ])
+    return {"unit": unit, "pads": pads, "dummy": dummy, "tie": tie, "vss_tie": vss_tie, "guard": guard,
+            "small_tie": small_tie}
 
 
 def draw_side(drawing, name, cells, place, cal_place):
@@ -218,6 +244,33 @@ def draw_side(drawing, name, cells, place, cal_place):
             put(cells["pads"][slot_of[net]], xs[column], y)
             pads.setdefault((column, slot_of[net], net), []).append(y)
 
+    # Dither block: plates on their own slots a column, the tie on the last slot
+    dither_x = [guard_x[0], xs[0]]
+    dither_ys = [cal_ys[0] - PITCH] + cal_ys
+    dither_pads = {}
+    for (row, column), net in DITHER_PLACE.items():
+        x, y = dither_x[column], dither_ys[row]
+        if net == "D":
+            put(cells["small_tie"], x, y)
+            put(cells["pads"][TIE_SLOT], x, y)
+            tie = (x + SLOTS[TIE_SLOT], y)
+            continue
+        here = {name for (_, other), name in DITHER_PLACE.items() if other == column}
+        slot = [name for name in DITHER_NETS if name in here].index(net)
+        put(cells["unit"], x, y)
+        put(cells["pads"][slot], x, y)
+        dither_pads.setdefault((x + SLOTS[slot], net), []).append(y)
+
+    # Coupling unit of D: K on top, D below, left of the cal strip
+    # It sits as far left as the K sheet may reach, one sheet gap from D's sheet, so that its bottom plate keeps
+    # 1.2 um from the nearest cal plate. At the cal strip's pitch, a plate of C9 coupled 0.47 fF into D.
+    coupling_x, coupling_y = dither_x[-1] + HALF_CELL + SHEET_GAP + HALF_CELL, cal_ys[1]
+    put(cells["unit"], coupling_x, coupling_y)
+    put(cells["pads"][0], coupling_x, coupling_y)
+    link_y = tie[1] - 200
+    side.shapes(drawing.layer(METAL3)).insert(
+        box(tie[0] - 200, link_y - TRACK_WIDTH // 2, coupling_x + SLOTS[0] + 200, link_y + TRACK_WIDTH // 2))
+
     # Guard plates around the main array at its own pitch, under the X sheet
     # Every main plate then has a plate 0.255 um away on each side with X above the gap. An edge unit
     # without one saw 6 aF less of X, and the top row saw 60 aF more through the sheet over the CA gap.
@@ -257,12 +310,15 @@ def draw_side(drawing, name, cells, place, cal_place):
     upper_low, upper_high = xs[UPPER_COLUMNS[0]] - HALF_CELL, xs[UPPER_COLUMNS[-1]] + HALF_CELL
     x_sheet = db.Region(box(guard_x[0] - HALF_CELL, guard_y[0] - HALF_CELL, guard_x[1] + HALF_CELL, guard_y[1] + HALF_CELL))
     x_sheet.insert(box(upper_low, guard_y[1], upper_high, ca_ys[-1] + HALF_CELL))
-    k_sheet = box(upper_low, cal_ys[0] - HALF_CELL, upper_high, cal_ys[-1] + HALF_CELL)
+    k_sheet = db.Region(box(upper_low, cal_ys[0] - HALF_CELL, upper_high, cal_ys[-1] + HALF_CELL))
+    k_sheet.insert(box(coupling_x - HALF_CELL, coupling_y - HALF_CELL, upper_low, coupling_y + HALF_CELL))
+    d_sheet = box(dither_x[0] - HALF_CELL, dither_ys[0] - HALF_CELL, dither_x[-1] + HALF_CELL, dither_ys[-1] + HALF_CELL)
     hole = box(guard_x[0] - HALF_CELL - SHEET_GAP, guard_y[0] - HALF_CELL - SHEET_GAP,
                guard_x[1] + HALF_CELL + SHEET_GAP, cal_ys[-1] + HALF_CELL + SHEET_GAP)
     top = side.shapes(drawing.layer(TOPMETAL1))
     top.insert(x_sheet.merged())
-    top.insert(k_sheet)
+    top.insert(k_sheet.merged())
+    top.insert(d_sheet)
     top.insert(db.Region(outline) - db.Region(hole))
 
     # Buses: main nets below the ring, cal nets above it
@@ -295,8 +351,22 @@ def draw_side(drawing, name, cells, place, cal_place):
         side.shapes(drawing.layer(METAL3)).insert(box(x - TRACK_WIDTH // 2, start, x + TRACK_WIDTH // 2, end))
         side.shapes(drawing.layer(VIA2)).insert(via_square(x, y))
 
+    # Dither buses beyond the cal buses, over the block's own columns only
+    dither_low = min(x for x, _ in dither_pads) - 300
+    dither_high = max(x for x, _ in dither_pads) + 300
+    for i, net in enumerate(DITHER_NETS):
+        y = outline.top + BUS_PITCH * (len(CAL_NETS) + 1 + i)
+        side.shapes(drawing.layer(METAL2)).insert(box(dither_low, y - BUS_WIDTH // 2, dither_high, y + BUS_WIDTH // 2))
+        labels[net] = (METAL2, dither_low + 200, y)
+        bus_y[net] = y
+    for (x, net), pad_ys in dither_pads.items():
+        y = bus_y[net]
+        side.shapes(drawing.layer(METAL3)).insert(box(x - TRACK_WIDTH // 2, min(pad_ys) - 400, x + TRACK_WIDTH // 2, y + BUS_WIDTH // 2))
+        side.shapes(drawing.layer(VIA2)).insert(via_square(x, y))
+
     labels["X"] = (TOPMETAL1, xs[COLUMNS // 2], ys[ROWS // 2])
     labels["K"] = (TOPMETAL1, xs[COLUMNS // 2], cal_ys[1])
+    labels["D"] = (TOPMETAL1, dither_x[0], dither_ys[0])
     labels["VSS"] = (TOPMETAL1, ring_x[0], ring_y[0])
     return side, labels, outline
 

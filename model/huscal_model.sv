@@ -14,6 +14,7 @@ module huscal_model (
     input  logic [19:0] caln,
     input  logic [19:0] selp,
     input  logic [19:0] seln,
+    input  logic [2:0]  dth,
     input  real         vinp,
     input  real         vinn,
     output logic        dout
@@ -22,8 +23,9 @@ module huscal_model (
   localparam int  MAIN = 11;
   localparam int  CAL = 20;
   localparam int  CHARGES = 5;
+  localparam int  DITHER = 3;
   localparam int  SCALARS = 12;
-  localparam int  SLOTS = SCALARS + 2 * MAIN + 4 * CAL + CHARGES;
+  localparam int  SLOTS = SCALARS + 2 * MAIN + 4 * CAL + CHARGES + DITHER;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real KELVIN = 273.15;
   localparam int  NORMAL_SCALE = 1000000;
@@ -40,6 +42,7 @@ module huscal_model (
   real array_main_n[0:MAIN-1];
   real array_cal_p[0:CAL-1];
   real array_cal_n[0:CAL-1];
+  real array_dith[0:DITHER-1];
   real array_cx;
 
   // huscal_cal_sw, sampling: each set plate's sampled weight over its driven weight
@@ -67,10 +70,12 @@ module huscal_model (
   real input_gain;
   real ktc_sigma;
 
-  // Plates of each side, main 0 to 10 and cal 0 to 19 after them
+  // Plates of each side, main 0 to 10, cal 0 to 19 after them, then the dither plates
   // A plate relaxes from start_voltage at start_time toward its target with the time constant of its drive, or keeps
-  // start_voltage with no drive. Its voltage is worked out only when its drive changes.
-  localparam int PLATES = MAIN + CAL;
+  // start_voltage with no drive. Its voltage is worked out only when its drive changes. The dither plates sit on the
+  // P side alone, so the N side's three carry no weight.
+  localparam int DITHERED = MAIN + CAL;
+  localparam int PLATES = MAIN + CAL + DITHER;
   localparam int KEPT = 0;
   localparam int TRACKED = 1;
   localparam int DRIVEN = 2;
@@ -107,6 +112,7 @@ module huscal_model (
   logic [19:0] caln_was = 20'd0;
   logic [19:0] selp_was = 20'd0;
   logic [19:0] seln_was = 20'd0;
+  logic [2:0]  dth_was = 3'd0;
   real         vinp_was = 0.0;
   real         vinn_was = 0.0;
 
@@ -141,7 +147,9 @@ module huscal_model (
     if (slot < SCALARS + 2 * MAIN + 2 * CAL) return $sformatf("array_cal_n[%0d]", slot - SCALARS - 2 * MAIN - CAL);
     if (slot < SCALARS + 2 * MAIN + 3 * CAL) return $sformatf("cal_sample_p[%0d]", slot - SCALARS - 2 * MAIN - 2 * CAL);
     if (slot < SCALARS + 2 * MAIN + 4 * CAL) return $sformatf("cal_sample_n[%0d]", slot - SCALARS - 2 * MAIN - 3 * CAL);
-    return $sformatf("comp_charge[%0d]", slot - SCALARS - 2 * MAIN - 4 * CAL);
+    if (slot < SCALARS + 2 * MAIN + 4 * CAL + CHARGES)
+      return $sformatf("comp_charge[%0d]", slot - SCALARS - 2 * MAIN - 4 * CAL);
+    return $sformatf("array_dith[%0d]", slot - SCALARS - 2 * MAIN - 4 * CAL - CHARGES);
   endfunction
 
   task automatic store(input int slot, input real value);
@@ -165,7 +173,8 @@ module huscal_model (
         else if (slot < SCALARS + 2 * MAIN + 2 * CAL) array_cal_n[slot - SCALARS - 2 * MAIN - CAL] = value;
         else if (slot < SCALARS + 2 * MAIN + 3 * CAL) cal_sample_p[slot - SCALARS - 2 * MAIN - 2 * CAL] = value;
         else if (slot < SCALARS + 2 * MAIN + 4 * CAL) cal_sample_n[slot - SCALARS - 2 * MAIN - 3 * CAL] = value;
-        else comp_charge[slot - SCALARS - 2 * MAIN - 4 * CAL] = value;
+        else if (slot < SCALARS + 2 * MAIN + 4 * CAL + CHARGES) comp_charge[slot - SCALARS - 2 * MAIN - 4 * CAL] = value;
+        else array_dith[slot - SCALARS - 2 * MAIN - 4 * CAL - CHARGES] = value;
     endcase
   endtask
 
@@ -231,6 +240,9 @@ module huscal_model (
     foreach (array_cal_p[b])
       if (array_cal_p[b] <= 0.0 || array_cal_n[b] <= 0.0)
         $fatal(1, "model parameters: cal weight %0d is not positive", b);
+    foreach (array_dith[b])
+      if (array_dith[b] <= 0.0)
+        $fatal(1, "model parameters: dither weight %0d is not positive", b);
     foreach (cal_sample_p[b])
       if (cal_sample_p[b] < -2.0 || cal_sample_p[b] > 2.0 || cal_sample_n[b] < -2.0 || cal_sample_n[b] > 2.0)
         $fatal(1, "model parameters: sampled weight ratio of cal bit %0d is beyond 2", b);
@@ -247,8 +259,8 @@ module huscal_model (
 
     // Start every plate at 0 V with no drive
     for (int i = 0; i < PLATES; i++) begin
-      weight[0][i] = (i < MAIN) ? array_main_p[i] : array_cal_p[i - MAIN];
-      weight[1][i] = (i < MAIN) ? array_main_n[i] : array_cal_n[i - MAIN];
+      weight[0][i] = (i < MAIN) ? array_main_p[i] : (i < DITHERED) ? array_cal_p[i - MAIN] : array_dith[i - DITHERED];
+      weight[1][i] = (i < MAIN) ? array_main_n[i] : (i < DITHERED) ? array_cal_n[i - MAIN] : 0.0;
       for (int side = 0; side < 2; side++) begin
         drive[side][i] = KEPT;
         target[side][i] = 0.0;
@@ -276,6 +288,8 @@ module huscal_model (
       drive_cal(0, b, last_time);
       drive_cal(1, b, last_time);
     end
+    for (int b = 0; b < DITHER; b++)
+      drive_dither(b, last_time);
     top_plates();
   endtask
 
@@ -357,6 +371,11 @@ module huscal_model (
     ratio = (side != 0) ? cal_sample_n[b] : cal_sample_p[b];
     if (smp && selected === 1'b1) redrive(side, MAIN + b, TRACKED, ratio * vinp, now);
     else redrive(side, MAIN + b, DRIVEN, level((side != 0) ? caln[b] : calp[b]), now);
+  endtask
+
+  // Drive a dither plate from its DTH bit; it never samples
+  task automatic drive_dither(input int b, input real now);
+    redrive(0, DITHERED + b, DRIVEN, level(dth[b]), now);
   endtask
 
   // Sum weight * voltage afresh from the plates, so that rounding does not build up over a long run
@@ -444,6 +463,7 @@ module huscal_model (
     real span;
     logic [10:0] main_p, main_n;
     logic [19:0] cal_p, cal_n;
+    logic [2:0] dither;
     logic clkc_rose;
     logic clkc_fell;
     logic rst_fell;
@@ -484,6 +504,10 @@ module huscal_model (
           if (cal_p[b] !== 1'b0) drive_cal(0, b, now);
           if (cal_n[b] !== 1'b0) drive_cal(1, b, now);
         end
+      dither = dth ^ dth_was;
+      if (dither !== 3'd0)
+        for (int b = 0; b < DITHER; b++)
+          if (dither[b] !== 1'b0) drive_dither(b, now);
     end
     last_time = now;
 
@@ -501,6 +525,7 @@ module huscal_model (
     caln_was = caln;
     selp_was = selp;
     seln_was = seln;
+    dth_was = dth;
     vinp_was = vinp;
     vinn_was = vinn;
     if (!loaded) return;
@@ -521,7 +546,7 @@ module huscal_model (
   // Update at every change of an input
   // The logic moves several inputs on one edge, and each of them updates the state at the same instant. A span of
   // zero moves no plate, so the order in which they land does not matter.
-  always @(smp or rst or hold or pre or clkc or dp or dn or calp or caln or selp or seln or vinp or vinn)
+  always @(smp or rst or hold or pre or clkc or dp or dn or calp or caln or selp or seln or dth or vinp or vinn)
     refresh();
 
 endmodule

@@ -51,7 +51,7 @@ build() {
 
 # Logic top of the macro
 build huscal_cosim "VL_DATA(,inputs,28,0)" \
-    "VL_DATA(,outputs_5,18,0) VL_DATA(,outputs_4,24,0) VL_DATA(,outputs_3,24,0) VL_DATA(,outputs_2,24,0) VL_DATA(,outputs_1,24,0) VL_DATA(,outputs_0,24,0)" \
+    "VL_DATA(,outputs_5,21,0) VL_DATA(,outputs_4,24,0) VL_DATA(,outputs_3,24,0) VL_DATA(,outputs_2,24,0) VL_DATA(,outputs_1,24,0) VL_DATA(,outputs_0,24,0)" \
     "$ROOT/rtl/sar_ctrl.sv" "$ROOT/rtl/trim_seq.sv" "$ROOT/rtl/huscal_logic.sv" "$ROOT/rtl/huscal_cosim.sv"
 
 # SAR register alone, which the MSB trim bench drives directly

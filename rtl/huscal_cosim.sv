@@ -2,7 +2,7 @@
 
 module huscal_cosim (
     input  logic [28:0] inputs,
-    output logic [18:0] outputs_5,
+    output logic [21:0] outputs_5,
     output logic [24:0] outputs_4,
     output logic [24:0] outputs_3,
     output logic [24:0] outputs_2,
@@ -10,7 +10,7 @@ module huscal_cosim (
     output logic [24:0] outputs_0
 );
 
-  logic [143:0] outputs;
+  logic [146:0] outputs;
 
   huscal_logic logic_top (
       .clk       (inputs[0]),
@@ -32,12 +32,13 @@ module huscal_cosim (
       .trim_out  (outputs[102:78]),
       .trim_done (outputs[103]),
       .selp      (outputs[123:104]),
-      .seln      (outputs[143:124])
+      .seln      (outputs[143:124]),
+      .dth       (outputs[146:144])
   );
 
   // Split the output vector into words that the d_cosim shim can scan
   // The shim tests output bits with a 32-bit int mask, so a port wider than 32 bits does not build.
-  assign outputs_5 = outputs[143:125];
+  assign outputs_5 = outputs[146:125];
   assign outputs_4 = outputs[124:100];
   assign outputs_3 = outputs[99:75];
   assign outputs_2 = outputs[74:50];

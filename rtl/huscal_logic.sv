@@ -1,8 +1,8 @@
 // Logic of the huscal macro
 
 module huscal_logic #(
-    parameter int PAIRS        = 16,
-    parameter int START_CYCLES = 160
+    parameter logic [19:0] PAIRS_LOG2   = {4'd4, 4'd4, 4'd5, 4'd6, 4'd6},
+    parameter int          START_CYCLES = 160
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,6 +20,7 @@ module huscal_logic #(
     output logic [19:0] caln,
     output logic [19:0] selp,
     output logic [19:0] seln,
+    output logic [2:0]  dth,
     output logic [9:0]  data,
     output logic        dvalid,
     output logic [24:0] trim_out,
@@ -29,6 +30,7 @@ module huscal_logic #(
   logic        meas;
   logic        trimming;
   logic [2:0]  meas_sel;
+  logic [2:0]  meas_dither;
   logic        meas_done;
   logic [5:0]  meas_diff;
   logic [24:0] trim_code;
@@ -38,8 +40,8 @@ module huscal_logic #(
   logic [19:0] selp_next, seln_next;
 
   // Find the edge that ends cycle 15
-  // PRE and RST are both high in cycle 15 alone. In reset PRE is high with RST low, so the first frame after reset
-  // takes TRIM_IN at the end of its cycle 15 like any other.
+  // PRE and RST are both high in cycle 15 alone. Both are low in reset, and the first edge after it starts a cycle
+  // 15, so the first frame after reset takes TRIM_IN at the end of its cycle 15 like any other.
   assign frame_start = pre && rst;
 
   // Decode each capacitor's sign into the side that samples
@@ -82,6 +84,7 @@ module huscal_logic #(
       .rst_n     (rst_n),
       .meas      (meas),
       .meas_sel  (meas_sel),
+      .dither    (meas_dither),
       .dout      (dout),
       .cal_code  (cal_code),
       .smp       (smp),
@@ -93,6 +96,7 @@ module huscal_logic #(
       .dn        (dn),
       .calp      (calp),
       .caln      (caln),
+      .dth       (dth),
       .data      (data),
       .dvalid    (dvalid),
       .raw_a     (),
@@ -105,20 +109,21 @@ module huscal_logic #(
 
   // Trim walk from C5 up to C9
   trim_seq #(
-      .PAIRS        (PAIRS),
+      .PAIRS_LOG2   (PAIRS_LOG2),
       .START_CYCLES (START_CYCLES)
   ) sequencer (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .trim_mode (trim_mode),
-      .meas_done (meas_done),
-      .meas_diff (meas_diff),
-      .meas      (meas),
-      .meas_sel  (meas_sel),
-      .cal_code  (trim_code),
-      .trim_out  (trim_out),
-      .trim_done (trim_done),
-      .trimming  (trimming)
+      .clk         (clk),
+      .rst_n       (rst_n),
+      .trim_mode   (trim_mode),
+      .meas_done   (meas_done),
+      .meas_diff   (meas_diff),
+      .meas        (meas),
+      .meas_sel    (meas_sel),
+      .meas_dither (meas_dither),
+      .cal_code    (trim_code),
+      .trim_out    (trim_out),
+      .trim_done   (trim_done),
+      .trimming    (trimming)
   );
 
 endmodule

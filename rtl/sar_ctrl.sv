@@ -5,6 +5,7 @@ module sar_ctrl (
     input  logic        rst_n,
     input  logic        meas,
     input  logic [2:0]  meas_sel,
+    input  logic [2:0]  dither,
     input  logic        dout,
     input  logic [24:0] cal_code,
     output logic        smp,
@@ -16,6 +17,7 @@ module sar_ctrl (
     output logic [10:0] dn,
     output logic [19:0] calp,
     output logic [19:0] caln,
+    output logic [2:0]  dth,
     output logic [9:0]  data,
     output logic        dvalid,
     output logic [4:0]  raw_a,
@@ -33,6 +35,7 @@ module sar_ctrl (
   logic [4:0] settle;
   logic [3:0] step;
   logic [2:0] select;
+  logic [2:0] level;
   logic       compare;
   logic       search_negative;
   logic [3:0] search_magnitude;
@@ -42,12 +45,14 @@ module sar_ctrl (
   logic [4:0] settle_next;
   logic [3:0] step_next;
   logic [2:0] select_next;
+  logic [2:0] level_next;
   logic       compare_next;
   logic       search_negative_next;
   logic [3:0] search_magnitude_next;
   logic       smp_next, rst_next, hold_next, pre_next;
   logic [10:0] dp_next;
   logic [19:0] calp_next, caln_next;
+  logic [2:0] dth_next;
   logic [9:0] data_next;
   logic       dvalid_next;
   logic [4:0] raw_a_next, raw_b_next;
@@ -89,6 +94,7 @@ module sar_ctrl (
     settle_next           = settle;
     step_next             = step + 4'd1;
     select_next           = select;
+    level_next            = level;
     compare_next          = 1'b0;
     search_negative_next  = search_negative;
     search_magnitude_next = search_magnitude;
@@ -97,6 +103,7 @@ module sar_ctrl (
     hold_next             = 1'b0;
     pre_next              = 1'b0;
     dp_next               = dp;
+    dth_next              = 3'd0;
     data_next             = data;
     dvalid_next           = 1'b0;
     raw_a_next            = raw_a;
@@ -111,6 +118,7 @@ module sar_ctrl (
       step_next             = 4'd0;
       settle_next           = 5'(SETTLE_CYCLES - 1);
       select_next           = meas_sel;
+      level_next            = dither;
       search_negative_next  = 1'b0;
       search_magnitude_next = 4'd0;
       raw_a_next            = 5'd0;
@@ -192,6 +200,9 @@ module sar_ctrl (
       if (measuring && step == 4'd7)
         raw_a_next = search_signed;
 
+      // Step the dither plates with the swap and hold them through the search
+      // Both roles of a pair take the same level, so its charge cancels in B - A and only moves where each role's
+      // floor falls. The plates stay at VSS through the preset, with RST on, and from the end of the role.
       case (step_next[2:0])
         3'd0, 3'd1, 3'd2: begin
           rst_next              = (step_next[2:0] != 3'd2);
@@ -202,15 +213,18 @@ module sar_ctrl (
         3'd3: begin
           compare_next = 1'b1;
           dp_next      = step_next[3] ? own_mask : lower_mask;
+          dth_next     = level;
         end
         3'd4: begin
           compare_next          = 1'b1;
           search_negative_next  = !dout;
           search_magnitude_next = 4'b1000;
+          dth_next              = level;
         end
         default: begin
           compare_next          = 1'b1;
           search_magnitude_next = search_result | (trial_bit >> 1);
+          dth_next              = level;
         end
       endcase
     end
@@ -248,6 +262,7 @@ module sar_ctrl (
       settle           <= 5'd0;
       step             <= 4'd15;
       select           <= 3'd0;
+      level            <= 3'd0;
       compare          <= 1'b0;
       search_negative  <= 1'b0;
       search_magnitude <= 4'd0;
@@ -259,6 +274,7 @@ module sar_ctrl (
       dn               <= 11'h7ff;
       calp             <= 20'd0;
       caln             <= 20'd0;
+      dth              <= 3'd0;
       data             <= 10'd0;
       dvalid           <= 1'b0;
       raw_a            <= 5'd0;
@@ -272,6 +288,7 @@ module sar_ctrl (
       settle           <= settle_next;
       step             <= step_next;
       select           <= select_next;
+      level            <= level_next;
       compare          <= compare_next;
       search_negative  <= search_negative_next;
       search_magnitude <= search_magnitude_next;
@@ -283,6 +300,7 @@ module sar_ctrl (
       dn               <= ~dp_next;
       calp             <= calp_next;
       caln             <= caln_next;
+      dth              <= dth_next;
       data             <= data_next;
       dvalid           <= dvalid_next;
       raw_a            <= raw_a_next;

@@ -12,6 +12,7 @@ module array_model (
     input  logic [10:0] dn,
     input  logic [19:0] calp,
     input  logic [19:0] caln,
+    input  logic [2:0]  dth,
     output logic        dout
 );
 
@@ -40,6 +41,11 @@ module array_model (
     return 0.5 * real'(1 << b);
   endfunction
 
+  // Dither plates of the P side, an eighth, a quarter and a half of a cal unit
+  function automatic real dither_weight(input int b);
+    return cal_weight(0) * real'(1 << b) / 8.0;
+  endfunction
+
   function automatic real bottom(input logic bit_value, input real vin);
     if (smp) return vin;
     if (pre) return VREF;
@@ -54,6 +60,9 @@ module array_model (
       sum += main_weight(k) + (side_n ? error_n[k] : error_p[k]);
     for (int b = 0; b < 20; b++)
       sum += cal_weight(b % 4);
+    if (!side_n)
+      for (int b = 0; b < 3; b++)
+        sum += dither_weight(b);
     return sum;
   endfunction
 
@@ -68,6 +77,9 @@ module array_model (
     end
     for (int b = 0; b < 20; b++)
       sum += cal_weight(b % 4) * ((side_n ? caln[b] : calp[b]) ? VREF : 0.0);
+    if (!side_n)
+      for (int b = 0; b < 3; b++)
+        sum += dither_weight(b) * (dth[b] ? VREF : 0.0);
     return sum;
   endfunction
 
@@ -80,7 +92,7 @@ module array_model (
   end
 
   // Hold the top-plate charge while the reset is closed
-  always @(rst or smp or hold or pre or dp or dn or calp or caln or vinp or vinn) begin
+  always @(rst or smp or hold or pre or dp or dn or calp or caln or dth or vinp or vinn) begin
     if (rst) begin
       charge_p = VCM * total(1'b0) - weighted(1'b0);
       charge_n = VCM * total(1'b1) - weighted(1'b1);

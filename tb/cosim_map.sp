@@ -70,7 +70,7 @@ xlogic
 + SELP9 SELP8 SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0 SELN19 SELN18 SELN17 SELN16 SELN15 SELN14 SELN13 SELN12
 + SELN11 SELN10 SELN9 SELN8 SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
 + DATA2 DATA1 DATA0 DVALID TO24 TO23 TO22 TO21 TO20 TO19 TO18 TO17 TO16 TO15 TO14 TO13 TO12 TO11 TO10 TO9 TO8 TO7 TO6 TO5 TO4 TO3 TO2 TO1
-+ TO0 TDONE
++ TO0 TDONE DTH0 DTH1 DTH2
 + huscal_logic
 
 * Words
@@ -88,9 +88,12 @@ btrim_c7 trim_c7 0 v = (1*v(TO10) + 2*v(TO11) + 4*v(TO12) + 8*v(TO13) + 16*v(TO1
 btrim_c8 trim_c8 0 v = (1*v(TO15) + 2*v(TO16) + 4*v(TO17) + 8*v(TO18) + 16*v(TO19)) / {vdd}
 btrim_c9 trim_c9 0 v = (1*v(TO20) + 2*v(TO21) + 4*v(TO22) + 8*v(TO23) + 16*v(TO24)) / {vdd}
 bcontrol_word control_word 0 v = (v(SMP) + 2*v(RST) + 4*v(HOLD) + 8*v(PRE) + 16*v(CLKC)) / {vdd}
+bdth_word dth_word 0 v = (v(DTH0) + 2*v(DTH1) + 4*v(DTH2)) / {vdd}
 
 .control
-tran 0.5n 263.6u
+* Let the time step grow to 4 ns between edges
+* The default cap of 0.5 ns gave the same measures, with the long trim run several times slower.
+tran 0.5n 620u 0 4n
 meas tran data_700 find v(data_word) at=1172.5n
 meas tran dvalid_cycle15 find v(DVALID) at=1172.5n
 meas tran dp_700 find v(dp_word) at=1108.5n
@@ -116,8 +119,8 @@ meas tran selp_inverted find v(selp_word) at=3600n
 meas tran seln_inverted find v(seln_word) at=3600n
 meas tran selp_running find v(selp_word) at=40u
 meas tran seln_running find v(seln_word) at=40u
-meas tran selp_after_trim find v(selp_word) at=263.5u
-meas tran seln_after_trim find v(seln_word) at=263.5u
+meas tran selp_after_trim find v(selp_word) at=619u
+meas tran seln_after_trim find v(seln_word) at=619u
 meas tran data_345 find v(data_word) at=2172.5n
 meas tran dp_345 find v(dp_word) at=2108.5n
 meas tran calp_345 find v(calp_word) at=2108.5n
@@ -126,16 +129,19 @@ meas tran data_high find v(data_word) at=3172.5n
 meas tran data_low find v(data_word) at=4172.5n
 meas tran trim_high_running find v(trim_high) at=40u
 meas tran trim_done_running find v(TDONE) at=40u
+meas tran dth_before_trim max v(dth_word) from=0 to=4.2u
+meas tran dth_in_trim max v(dth_word) from=10u to=600u
+meas tran dth_after_trim max v(dth_word) from=612u to=619u
 meas tran trim_done_at when v(TDONE)=0.6 rise=1
 let trim_done_us = trim_done_at * 1e6
 print trim_done_us
-meas tran trim_c5 find v(trim_c5) at=263.5u
-meas tran trim_c6 find v(trim_c6) at=263.5u
-meas tran trim_c7 find v(trim_c7) at=263.5u
-meas tran trim_c8 find v(trim_c8) at=263.5u
-meas tran trim_c9 find v(trim_c9) at=263.5u
-meas tran trim_done_end find v(TDONE) at=263.5u
-meas tran data_after_trim find v(data_word) at=263.5u
+meas tran trim_c5 find v(trim_c5) at=619u
+meas tran trim_c6 find v(trim_c6) at=619u
+meas tran trim_c7 find v(trim_c7) at=619u
+meas tran trim_c8 find v(trim_c8) at=619u
+meas tran trim_c9 find v(trim_c9) at=619u
+meas tran trim_done_end find v(TDONE) at=619u
+meas tran data_after_trim find v(data_word) at=619u
 meas tran clock_to_dvalid trig v(CLK) val=0.6 rise=19 targ v(DVALID) val=0.6 rise=1
 let clock_to_dvalid_ns = clock_to_dvalid * 1e9
 print clock_to_dvalid_ns

@@ -66,8 +66,9 @@ near() {
 # Logic top
 # Expected words: DP of code 700 is 1400 with the dummy low, CALP holds C9 +15, C7 +9 and C5 +3, CALN holds C8 -12
 # and C6 -5. TRIM_OUT stays low through the trim and then reads the same codes in sign-magnitude (C5 3, C6 21, C7 9,
-# C8 28, C9 15). TRIM_DONE rises at edge 4159 after reset, 260.09 us: the first role starts at edge 161 and the 80
-# pairs take 3996 cycles. Conversions then resume with TRIM_MODE still high.
+# C8 28, C9 15). TRIM_DONE rises at edge 9759 after reset, 610.09 us: the first role starts at edge 161 and the 192
+# pairs take 9596 cycles. Conversions then resume with TRIM_MODE still high. DTH stays 0 in the conversions before
+# and after the trim, and steps through all eight levels in it.
 # The first edge after reset starts a cycle 15 with RST and PRE (10), so frame 0 starts at the second edge. SELP and
 # SELN hold the magnitudes of the positive and the negative codes, as CALP and CALN do in a conversion. The inverted
 # word reaches them only at the next frame start, with SELP 12448 (C6 +10, C8 +3) and SELN 1548 (C5 -12, C7 -6),
@@ -108,7 +109,10 @@ if run_deck cosim_map; then
     near data_low 0
     near trim_high_running 0
     near trim_done_running 0
-    expect trim_done_us 260.04 260.14
+    near dth_before_trim 0
+    near dth_in_trim 7
+    near dth_after_trim 0
+    expect trim_done_us 610.04 610.14
     near trim_c5 3
     near trim_c6 21
     near trim_c7 9

@@ -6,11 +6,13 @@
   logic        rst_n;
   logic        meas = 1'b0;
   logic [2:0]  meas_sel = 3'd0;
+  logic [2:0]  dither = 3'd0;
   logic [24:0] cal_code = 25'd0;
   logic        dout;
   logic        smp, rst, hold, pre, clkc;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
+  logic [2:0]  dth;
   logic [9:0]  data;
   logic        dvalid;
   logic [4:0]  raw_a, raw_b;

@@ -11,12 +11,14 @@ module logic_bench;
   localparam real CAL_SAMPLE = 1.0;
   localparam real ARRAY_CX = 2.2e-12;
   localparam real COMP_CIN = 0.057e-12;
-  localparam int  PAIRS = 16;
   localparam int  START_CYCLES = 160;
-  localparam int  MEASUREMENTS = 5 * PAIRS;
   localparam int  FRAME_BOUND = 48;
-  localparam int  TRIM_BOUND = 8000;
-  localparam int  WATCHDOG_CYCLES = 120000;
+  localparam int  TRIM_BOUND = 16000;
+  localparam int  WATCHDOG_CYCLES = 400000;
+
+  // Pair counts of C9 to C5 that the logic takes by default, as powers of two
+  localparam logic [19:0] PAIRS_LOG2 = {4'd4, 4'd4, 4'd5, 4'd6, 4'd6};
+  localparam int  MEASUREMENTS = 16 + 16 + 32 + 64 + 64;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -27,6 +29,7 @@ module logic_bench;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
   logic [19:0] selp, seln;
+  logic [2:0]  dth;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;
@@ -35,7 +38,6 @@ module logic_bench;
   real         vinn = COMMON_MODE;
 
   huscal_logic #(
-      .PAIRS        (PAIRS),
       .START_CYCLES (START_CYCLES)
   ) control (.*);
 
@@ -51,6 +53,7 @@ module logic_bench;
       .caln (caln),
       .selp (selp),
       .seln (seln),
+      .dth  (dth),
       .vinp (vinp),
       .vinn (vinn),
       .dout (dout)
@@ -219,6 +222,10 @@ module logic_bench;
     return 2.0 * CAL_STEP * real'(1 << (bit_index % 4)) / 1024.0;
   endfunction
 
+  function automatic real dither_weight(input int bit_index);
+    return cal_weight(0) * real'(1 << bit_index) / 8.0;
+  endfunction
+
   // Write the die's parameter file, load it and reset the logic
   // The model restarts its plates and its noise draws on load, so the logic is held in reset across it.
   task automatic load_die(input string name);
@@ -255,6 +262,8 @@ module logic_bench;
     end
     for (int point = 0; point < 5; point++)
       $fdisplay(file, "comp_charge[%0d] 0.0", point);
+    for (int b = 0; b < 3; b++)
+      $fdisplay(file, "array_dith[%0d] %.17g", b, dither_weight(b));
     $fclose(file);
 
     trim_mode = 1'b0;
@@ -355,6 +364,12 @@ module logic_bench;
   // Comparator offset of the die on the plate sums, which X sees through the attenuation
   function automatic real offset_threshold();
     return die_offset * (ARRAY_CX + COMP_CIN) / ARRAY_CX;
+  endfunction
+
+  // Four standard deviations of the comparator's noise and both sides' kT/C, on the plate sums
+  function automatic real noise_margin();
+    real ktc = (die_warm ? 1.380649e-23 * 300.15 : 0.0) / (ARRAY_CX + COMP_CIN);
+    return 4.0 * $sqrt(die_noise * die_noise + 2.0 * ktc) * (ARRAY_CX + COMP_CIN) / ARRAY_CX;
   endfunction
 
   // Trim walk computed from the die's weights
@@ -476,9 +491,22 @@ module logic_bench;
     return text;
   endfunction
 
+  function automatic int pairs_of(input int capacitor);
+    return 1 << PAIRS_LOG2[4*capacitor +: 4];
+  endfunction
+
+  function automatic int capacitor_of(input int measurement);
+    int first = 0;
+    for (int j = 0; j < 5; j++) begin
+      first += pairs_of(j);
+      if (measurement < first) return j;
+    end
+    return 5;
+  endfunction
+
   function automatic bit in_order();
     for (int m = 0; m < MEASUREMENTS; m++)
-      if (m >= measurements || order[m] != m / PAIRS) return 1'b0;
+      if (m >= measurements || order[m] != capacitor_of(m)) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -488,7 +516,8 @@ module logic_bench;
     $display("  codes C5 to C9: found %0d %0d %0d %0d %0d, computed %0d %0d %0d %0d %0d", found[0], found[1],
              found[2], found[3], found[4], computed[0], computed[1], computed[2], computed[3], computed[4]);
     check(measurements == MEASUREMENTS, $sformatf("%0d measurements, expected %0d", measurements, MEASUREMENTS));
-    check(in_order(), $sformatf("measured %s, expected C5 to C9 with %0d pairs each", measured_order(), PAIRS));
+    check(in_order(), $sformatf("measured %s, expected C5 to C9 with %0d, %0d, %0d, %0d and %0d pairs",
+                                measured_order(), pairs_of(0), pairs_of(1), pairs_of(2), pairs_of(3), pairs_of(4)));
     for (int i = 0; i < 5; i++)
       check(found[i] - computed[i] <= 1 && computed[i] - found[i] <= 1,
             $sformatf("C%0d code %0d, computed %0d", 5 + i, found[i], computed[i]));
@@ -1025,7 +1054,6 @@ module logic_bench;
 
   // Run the cases
   int  code;
-  int  expected;
   bit  whole;
   real end_inputs[4];
 
@@ -1037,10 +1065,18 @@ module logic_bench;
   end
 
   initial begin
-    $display("logic bench: huscal_logic with PAIRS %0d and START_CYCLES %0d around huscal_model", PAIRS,
-             START_CYCLES);
+    $display("logic bench: huscal_logic with %0d, %0d, %0d, %0d and %0d pairs and START_CYCLES %0d around huscal_model",
+             pairs_of(0), pairs_of(1), pairs_of(2), pairs_of(3), pairs_of(4), START_CYCLES);
 
     ideal_codes();
+
+    // Trim the ideal die, whose residues sit on the comparator's threshold with no noise
+    begin_case("trim_ideal_die");
+    ideal_die();
+    trim_die();
+    check(found[0] == 0 && found[1] == 0 && found[2] == 0 && found[3] == 0 && found[4] == 0,
+          $sformatf("codes %0d %0d %0d %0d %0d on the ideal die", found[0], found[1], found[2], found[3], found[4]));
+    end_case();
 
     // Whole trims on dies with known capacitances
     begin_case("trim_offset_alone");
@@ -1086,18 +1122,25 @@ module logic_bench;
     // Ends of the range on a trimmed die
     // The set cal plates sample VINP's common mode too, so the centres of the end codes give the codes that the
     // die's weights, its trim word and its comparator offset give, and inputs beyond the ends give the end codes.
+    // A decision within the die's noise of the threshold may go either way, so the code may lie anywhere between
+    // the codes of a threshold four standard deviations of noise above and below the offset.
     begin_case("ends_of_range");
     measured_die(16);
     mixed_errors();
     trim_die();
     trim_in = trim_out;
     foreach (end_inputs[n]) begin
+      int lowest, highest;
       convert(end_inputs[n], code, whole);
-      expected = reference_code(end_inputs[n], trim_in, offset_threshold());
-      if (n >= 2) expected = (end_inputs[n] < 0.0) ? 0 : 1023;
-      $display("  input %+.6f V gave %0d, expected %0d", end_inputs[n], code, expected);
-      check(whole && code == expected, $sformatf("code %0d at %+.6f V, expected %0d", code, end_inputs[n],
-                                                 expected));
+      lowest = reference_code(end_inputs[n], trim_in, offset_threshold() + noise_margin());
+      highest = reference_code(end_inputs[n], trim_in, offset_threshold() - noise_margin());
+      if (n >= 2) begin
+        lowest = (end_inputs[n] < 0.0) ? 0 : 1023;
+        highest = lowest;
+      end
+      $display("  input %+.6f V gave %0d, expected %0d to %0d", end_inputs[n], code, lowest, highest);
+      check(whole && code >= lowest && code <= highest, $sformatf("code %0d at %+.6f V, expected %0d to %0d", code,
+                                                                  end_inputs[n], lowest, highest));
     end
     trim_in = 25'd0;
     end_case();

@@ -11,6 +11,7 @@
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
   logic [19:0] selp, seln;
+  logic [2:0]  dth;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;
@@ -50,7 +51,7 @@
 
   // Stop a bench that runs past its cycle bound
   // The bound is about four times the longest bench. A bench stopped here never prints its done line.
-  localparam int WATCHDOG_CYCLES = 60000;
+  localparam int WATCHDOG_CYCLES = 170000;
   int cycles_run = 0;
 
   always @(posedge clk) begin

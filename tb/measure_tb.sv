@@ -48,6 +48,41 @@ module measure_tb;
     end
   end
 
+  // Watch DTH through the whole bench
+  // DTH is 0 in reset, in conversion frames, with RST on and once the results are held. It takes the level at the
+  // edge where the role's plates swap after RST fell, and drops at the edge where RST returns or the role ends.
+  int          dth_failures = 0;
+  int          dth_cycles = 0;
+  int          dth_decisions = 0;
+  logic [10:0] dp_before;
+  logic        rst_before;
+  logic [2:0]  dth_before;
+
+  always @(posedge clk) begin
+    dp_before = dp;
+    rst_before = rst;
+    dth_before = dth;
+    #15;
+    if (dth !== 3'd0) dth_cycles++;
+    if ((!rst_n || !meas || meas_done || rst) && dth !== 3'd0) begin
+      dth_failures++;
+      if (dth_failures <= 10)
+        $display("  DTH %0d at %0.1f ns with rst_n %b meas %b meas_done %b rst %b", dth, $realtime, rst_n, meas,
+                 meas_done, rst);
+    end
+    if (dth !== dth_before && dth_before === 3'd0 && !(dp !== dp_before && !rst_before)) begin
+      dth_failures++;
+      if (dth_failures <= 10)
+        $display("  DTH rose at %0.1f ns without the swap after RST fell", $realtime);
+    end
+  end
+
+  always @(posedge clkc) begin
+    #0.1;
+    if (meas && !meas_done && dth === dither)
+      dth_decisions++;
+  end
+
   function automatic real main_weight(input int k);
     return (k == 0) ? 1.0 : real'(1 << (k - 1));
   endfunction
@@ -170,8 +205,10 @@ module measure_tb;
     end
   endtask
 
-  int a, b, code, expected;
-  bit whole_unit_exact;
+  int  a, b, code, expected;
+  int  difference_sum;
+  real residue_a_plain, residue_b_plain, dithered_mean;
+  bit  whole_unit_exact;
   real fraction_errors[5] = '{1.3, -1.3, 0.6, -0.6, 0.25};
   real fraction_offsets[3] = '{0.0, 0.7, -0.9};
   int negative_fractions = 0;
@@ -319,6 +356,42 @@ module measure_tb;
     measure_all(1, 0);
     end_case();
 
+    // Dither both roles alike
+    // A level of L eighths lowers both residues by L/8 cal LSB, and each role's floor moves at its own point. Over
+    // the eight levels the differences then average to the residue difference within 1/8 cal LSB, while one
+    // undithered pair may be a whole step off. Each level is on DTH at every decision of both roles.
+    begin_case("dither_in_both_roles");
+    clear_model();
+    model.offset_mv = 0.37;
+    model.error_p[10] = 0.3;
+    difference_sum = 0;
+    for (int level = 0; level < 8; level++) begin
+      dither = 3'(level);
+      dth_cycles = 0;
+      dth_decisions = 0;
+      measure(4, a, b, code);
+      if (level == 0) begin
+        residue_a_plain = residue_a;
+        residue_b_plain = residue_b;
+      end
+      difference_sum += b - a;
+      $display("  level %0d: residue A %+7.3f B %+7.3f, raw A %3d B %3d, DTH high %0d cycles at %0d of 10 decisions",
+               level, residue_a, residue_b, a, b, dth_cycles, dth_decisions);
+      check(dth_decisions == 10, $sformatf("DTH at level %0d in %0d of 10 decisions", level, dth_decisions));
+      check(dth_cycles == ((level == 0) ? 0 : 10), $sformatf("DTH high in %0d cycles at level %0d", dth_cycles, level));
+      check(absolute(residue_a - residue_a_plain + real'(level) / 8.0) < 0.01
+            && absolute(residue_b - residue_b_plain + real'(level) / 8.0) < 0.01,
+            $sformatf("level %0d moved the residues by %f and %f", level, residue_a - residue_a_plain,
+                      residue_b - residue_b_plain));
+    end
+    dither = 3'd0;
+    dithered_mean = real'(difference_sum) / 8.0;
+    $display("  mean difference %+7.3f over the levels, residue difference %+7.3f", dithered_mean,
+             residue_b_plain - residue_a_plain);
+    check(absolute(dithered_mean - (residue_b_plain - residue_a_plain)) <= 0.125 + 1.0e-6,
+          $sformatf("mean difference %f, residue difference %f", dithered_mean, residue_b_plain - residue_a_plain));
+    end_case();
+
     // Return to conversions after a measurement
     begin_case("conversion_after_measurement");
     clear_model();
@@ -331,6 +404,12 @@ module measure_tb;
       check(converted == 333, $sformatf("code %0d after the measurement, expected 333", converted));
       $display("  code %0d after the measurement", converted);
     end
+    end_case();
+
+    // Check DTH over the whole bench
+    begin_case("dth_low_outside_search");
+    $display("  %0d DTH mismatches over the bench", dth_failures);
+    check(dth_failures == 0, $sformatf("%0d DTH mismatches", dth_failures));
     end_case();
 
     $display("bench done: %0d failures", total_failures);

@@ -10,7 +10,7 @@ module model_run;
   localparam int  SAMPLE_EDGE = 3;
   localparam int  RESET_CYCLES = 3;
   localparam int  FRAME_BOUND = 3 * FRAME_CYCLES;
-  localparam int  TRIM_BOUND = 8000;
+  localparam int  TRIM_BOUND = 16000;
   localparam int  MAX_POINTS = 65536;
 
   logic        clk = 1'b0;
@@ -22,6 +22,7 @@ module model_run;
   logic [10:0] dp, dn;
   logic [19:0] calp, caln;
   logic [19:0] selp, seln;
+  logic [2:0]  dth;
   logic [9:0]  data;
   logic        dvalid;
   logic [24:0] trim_out;
@@ -43,6 +44,7 @@ module model_run;
       .caln (caln),
       .selp (selp),
       .seln (seln),
+      .dth  (dth),
       .vinp (vinp),
       .vinn (vinn),
       .dout (dout)
@@ -134,17 +136,20 @@ module model_run;
     value = valid ? longint'(parsed) : 0;
   endtask
 
-  // Trim, record TRIM_OUT and leave trim mode
+  // Trim, record TRIM_OUT and the rising edges from TRIM_MODE to TRIM_DONE, and leave trim mode
   // TRIM_MODE stays low for a few cycles afterwards, so that its synchroniser sees the next trim rise.
   task automatic run_trim();
+    longint raised;
     allow(TRIM_BOUND, "TRIM_DONE");
     trim_mode = 1'b1;
+    raised = cycles;
     @(posedge trim_done);
     #1;
     if ($isunknown(trim_out)) $fatal(1, "TRIM_OUT is unknown");
     recorded = trim_out;
     trimmed = 1'b1;
     $fdisplay(out_file, "trim_out %0d", recorded);
+    $fdisplay(out_file, "trim_cycles %0d", cycles - raised);
     trim_mode = 1'b0;
     repeat (4) @(posedge clk);
   endtask

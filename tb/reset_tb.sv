@@ -7,9 +7,9 @@ module reset_tb;
   `include "logic_harness.svh"
 
   // Gather every output bit
-  localparam int OUTPUT_BITS = 144;
-  wire [OUTPUT_BITS-1:0] outputs = {seln, selp, trim_done, trim_out, dvalid, data, caln, calp, dn, dp, clkc, pre, hold,
-                                    rst, smp};
+  localparam int OUTPUT_BITS = 147;
+  wire [OUTPUT_BITS-1:0] outputs = {dth, seln, selp, trim_done, trim_out, dvalid, data, caln, calp, dn, dp, clkc, pre,
+                                    hold, rst, smp};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;
   int samples = 0;
@@ -44,7 +44,7 @@ module reset_tb;
     $display("  2 conversions run, data %0d", data);
     trim_mode = 1'b1;
     cycles = 0;
-    while (!trim_done && cycles < 2000) begin
+    while (!trim_done && cycles < 12000) begin
       @(posedge clk);
       cycles++;
     end

@@ -6,13 +6,27 @@ module trim_tb;
 
   `include "logic_harness.svh"
 
-  // Average fewer pairs than the product
-  // The sequencer's arithmetic does not depend on the count, and four pairs keep each trim short.
-  localparam int PAIRS = 4;
-  defparam dut.PAIRS = PAIRS;
+  // Average fewer pairs than the product, still more on the low capacitors
+  // The sequencer's arithmetic scales each capacitor's pairs to the largest count, so 16 pairs of C5 and C6 and 8 of
+  // C7 to C9 exercise it as the product's counts do, and keep each trim short.
+  localparam logic [19:0] PAIRS_LOG2 = {4'd3, 4'd3, 4'd3, 4'd4, 4'd4};
+  defparam dut.PAIRS_LOG2 = PAIRS_LOG2;
   localparam int START_CYCLES = 160;
-  localparam int MEASUREMENTS = 5 * PAIRS;
-  localparam int TRIM_CYCLES = 500 + 5 * PAIRS * 60;
+  localparam int LEVELS = 8;
+
+  function automatic int pairs_of(input int capacitor);
+    return 1 << PAIRS_LOG2[4*capacitor +: 4];
+  endfunction
+
+  function automatic int first_of(input int capacitor);
+    int first = 0;
+    for (int j = 0; j < capacitor; j++)
+      first += pairs_of(j);
+    return first;
+  endfunction
+
+  localparam int MEASUREMENTS = 16 + 16 + 8 + 8 + 8;
+  localparam int TRIM_CYCLES = 500 + MEASUREMENTS * 60;
 
   // Record the measurements of one trim
   int measurements = 0;
@@ -22,21 +36,75 @@ module trim_tb;
   int first_meas_edge = 0;
   int dvalid_in_trim = 0;
 
-  // Step the comparator offset between pairs when dither is on
-  // Pair k of a capacitor sees (k + 1/4) / PAIRS cal LSB. Across the pairs the floors of both roles then sum to the
-  // floors of PAIRS times each residue, so an error on a grid of 1 / (2 * PAIRS) cal LSB is measured exactly.
-  bit  dither = 1'b0;
-  real cal_lsb_mv = 0.0;
-
   always @(posedge dut.meas) begin
     if (measurements == 0)
       first_meas_edge = edges;
     if (measurements < MEASUREMENTS)
       order[measurements] = dut.meas_sel;
-    if (dither)
-      model.offset_mv = (0.25 + real'(measurements % PAIRS)) / real'(PAIRS) * cal_lsb_mv;
     measurements++;
   end
+
+  // Record DTH at every decision of each pair
+  // The first five decisions of a measurement are role A's and the next five role B's. A pair's level counts once,
+  // and only when all ten decisions saw it.
+  int decision = 0;
+  int role_level[2];
+  bit role_steady[2];
+  int level_count[5][LEVELS];
+  int unlike_pairs = 0;
+
+  always @(posedge dut.meas)
+    decision = 0;
+
+  always @(posedge clkc) begin
+    #0.1;
+    if (dut.meas && !dut.meas_done && decision < 10) begin
+      if (decision % 5 == 0) begin
+        role_level[decision / 5] = dth;
+        role_steady[decision / 5] = 1'b1;
+      end else if (dth != role_level[decision / 5]) begin
+        role_steady[decision / 5] = 1'b0;
+      end
+      decision++;
+      if (decision == 10) begin
+        if (role_steady[0] && role_steady[1] && role_level[0] == role_level[1])
+          level_count[dut.meas_sel][role_level[0]]++;
+        else
+          unlike_pairs++;
+      end
+    end
+  end
+
+  // Hold DTH at 0 in reset, in conversion frames and with RST on
+  // A clock edge moves DTH, so each cycle is read 15 ns after its rising edge, and a reset at once.
+  int dth_checks = 0;
+  int dth_failures = 0;
+
+  always @(posedge clk or negedge rst_n) begin
+    #15;
+    if (!rst_n || !dut.meas || rst) begin
+      dth_checks++;
+      if (dth !== 3'd0) begin
+        dth_failures++;
+        if (dth_failures <= 10)
+          $display("  DTH %0d at %0.1f ns with rst_n %b meas %b rst %b", dth, $realtime, rst_n, dut.meas, rst);
+      end
+    end
+  end
+
+  task automatic clear_levels();
+    unlike_pairs = 0;
+    foreach (level_count[i, k])
+      level_count[i][k] = 0;
+  endtask
+
+  // Nudge the comparator threshold off the dither's grid
+  // On an error grid of 1/16 cal LSB, a residue less a level of L/8 can sit on a comparator tie, where the two sides'
+  // slightly different totals decide. A 1/32 cal LSB offset keeps every trial 1/32 from a tie, and both roles carry
+  // it, so the eight levels still measure such an error exactly.
+  task automatic nudge();
+    model.offset_mv = 1.0e3 * model.cal_weight(0) * model.VREF / model.total(1'b0) / 32.0;
+  endtask
 
   // Take each pair's difference where the sequencer takes it
   // Count a DVALID in the trim only when a measurement was already asked for at the edge that raised it. A frame
@@ -46,8 +114,8 @@ module trim_tb;
   always @(posedge clk) begin
     asked = measurements > 0;
     if (rst_n && trim_mode && dut.meas && dut.meas_done && dut.meas_sel < 3'd5) begin
-      if (taken[dut.meas_sel] < PAIRS)
-        diffs[PAIRS * dut.meas_sel + taken[dut.meas_sel]] = $signed(dut.meas_diff);
+      if (taken[dut.meas_sel] < pairs_of(dut.meas_sel))
+        diffs[first_of(dut.meas_sel) + taken[dut.meas_sel]] = $signed(dut.meas_diff);
       taken[dut.meas_sel]++;
     end
     #1;
@@ -181,7 +249,7 @@ module trim_tb;
     dvalid_in_trim = 0;
     foreach (taken[i])
       taken[i] = 0;
-    cal_lsb_mv = 1.0e3 * model.cal_weight(0) * model.VREF / model.total(1'b0);
+    clear_levels();
     trim_mode = 1'b1;
     repeat (4) @(negedge clk);
     trim_cleared = !trim_done && trim_out == 25'd0;
@@ -196,8 +264,6 @@ module trim_tb;
     trim_finished = trim_done;
     foreach (found[i])
       found[i] = trim_value(trim_out[5*i +: 5]);
-    if (dither)
-      model.offset_mv = 0.0;
   endtask
 
   task automatic run_trim();
@@ -205,9 +271,16 @@ module trim_tb;
     finish_trim();
   endtask
 
+  function automatic int capacitor_of(input int measurement);
+    for (int j = 4; j >= 0; j--)
+      if (measurement >= first_of(j)) return j;
+    return 0;
+  endfunction
+
   // Check a finished trim against the walk
   // exact_measure asks that every capacitor's averaged difference equals its computed error, which holds for errors
-  // on the dither's grid within the engine's range.
+  // on the dither's grid within the engine's range. Every pair must show one level in both roles, and each
+  // capacitor every level equally often.
   task automatic check_trim(input int tolerance, input bit exact_measure);
     reference_walk();
     check(trim_cleared, "TRIM_OUT or TRIM_DONE not cleared by the rising TRIM_MODE");
@@ -215,22 +288,29 @@ module trim_tb;
     check(measurements == MEASUREMENTS, $sformatf("%0d measurements, expected %0d", measurements, MEASUREMENTS));
     check(dvalid_in_trim == 0, $sformatf("%0d DVALID pulses during the trim", dvalid_in_trim));
     for (int m = 0; m < MEASUREMENTS && m < measurements; m++)
-      check(order[m] == m / PAIRS, $sformatf("measurement %0d was of C%0d, expected C%0d", m, 5 + order[m],
-                                             5 + m / PAIRS));
+      check(order[m] == capacitor_of(m), $sformatf("measurement %0d was of C%0d, expected C%0d", m, 5 + order[m],
+                                                   5 + capacitor_of(m)));
+    check(unlike_pairs == 0, $sformatf("%0d pairs without one level in both roles", unlike_pairs));
     $display("  trim done after %0d cycles, codes C5 to C9 %0d %0d %0d %0d %0d", trim_cycles, found[0], found[1],
              found[2], found[3], found[4]);
     for (int i = 0; i < 5; i++) begin
       int  sum = 0;
       real measured;
       string list = "";
-      for (int p = 0; p < PAIRS && p < taken[i]; p++) begin
-        sum += diffs[PAIRS * i + p];
-        list = {list, $sformatf(" %3d", diffs[PAIRS * i + p])};
+      string levels = "";
+      for (int p = 0; p < pairs_of(i) && p < taken[i]; p++) begin
+        sum += diffs[first_of(i) + p];
+        list = {list, $sformatf(" %0d", diffs[first_of(i) + p])};
       end
-      measured = real'(sum) / real'(2 * PAIRS);
-      $display("  C%0d: differences%s, measured %+7.3f, computed %+7.3f, code %3d, walk %3d, without carry %3d",
-               5 + i, list, measured, exact[i], found[i], reference[i], uncarried[i]);
-      check(taken[i] == PAIRS, $sformatf("C%0d took %0d pairs", 5 + i, taken[i]));
+      for (int k = 0; k < LEVELS; k++) begin
+        levels = {levels, $sformatf(" %0d", level_count[i][k])};
+        check(level_count[i][k] == pairs_of(i) / LEVELS, $sformatf("C%0d took level %0d in %0d of %0d pairs", 5 + i,
+                                                                   k, level_count[i][k], pairs_of(i)));
+      end
+      measured = real'(sum) / real'(2 * pairs_of(i));
+      $display("  C%0d: differences%s; pairs a level%s; measured %+7.3f, computed %+7.3f, code %3d, walk %3d, without carry %3d",
+               5 + i, list, levels, measured, exact[i], found[i], reference[i], uncarried[i]);
+      check(taken[i] == pairs_of(i), $sformatf("C%0d took %0d pairs", 5 + i, taken[i]));
       if (exact_measure)
         check(measured == exact[i], $sformatf("C%0d measured %f, computed %f", 5 + i, measured, exact[i]));
       check(found[i] - reference[i] <= tolerance && reference[i] - found[i] <= tolerance,
@@ -260,6 +340,7 @@ module trim_tb;
   // Small errors on the dither's grid, which leave every conversion within 0.4 LSB of its ideal
   task automatic small_errors();
     clear_model();
+    nudge();
     model.error_n[6] = 0.25;
     model.error_p[8] = -0.1875;
     model.error_p[10] = -0.375;
@@ -335,20 +416,29 @@ module trim_tb;
     repeat (40) @(negedge clk);
     end_case();
 
+    // Trim the ideal die
+    // Every residue sits on the threshold, so level 0 meets a tie in both roles, and the codes stay at 0.
+    begin_case("ideal_die");
+    clear_model();
+    run_trim();
+    check_trim(0, 1'b0);
+    check(found[0] == 0 && found[1] == 0 && found[2] == 0 && found[3] == 0 && found[4] == 0,
+          $sformatf("codes %0d %0d %0d %0d %0d on the ideal die", found[0], found[1], found[2], found[3], found[4]));
+    end_case();
+
     // Trim with an offset alone
     begin_case("offset_alone");
     clear_model();
-    dither = 1'b0;
     model.offset_mv = 1.5;
     run_trim();
-    check_trim(1, 1'b0);
+    check_trim(0, 1'b1);
     end_case();
 
     // Trim a C9 error alone
     // 1.25 units heavy on P is -2.5 cal LSB, which rounds away from zero.
     begin_case("c9_error_alone");
     clear_model();
-    dither = 1'b1;
+    nudge();
     model.error_p[10] = 1.25;
     run_trim();
     check_trim(0, 1'b1);
@@ -357,6 +447,7 @@ module trim_tb;
     // Trim C5 one unit heavy on its N side
     begin_case("c5_n_heavy");
     clear_model();
+    nudge();
     model.error_n[6] = 1.0;
     run_trim();
     check_trim(0, 1'b1);
@@ -367,10 +458,12 @@ module trim_tb;
     // with the carry than without it.
     begin_case("fractional_errors_carried");
     clear_model();
+    nudge();
     model.error_p[6] = -0.3125;
     run_trim();
     check_trim(0, 1'b1);
     clear_model();
+    nudge();
     model.error_p[6] = -0.1875;
     model.error_p[7] = -0.125;
     model.error_p[8] = -0.25;
@@ -383,8 +476,8 @@ module trim_tb;
       bit varied;
       varied = 1'b0;
       for (int i = 0; i < 5; i++)
-        for (int p = 1; p < PAIRS; p++)
-          if (diffs[PAIRS * i + p] != diffs[PAIRS * i]) varied = 1'b1;
+        for (int p = 1; p < pairs_of(i); p++)
+          if (diffs[first_of(i) + p] != diffs[first_of(i)]) varied = 1'b1;
       check(varied, "every pair of every capacitor gave the same difference");
     end
     end_case();
@@ -392,6 +485,7 @@ module trim_tb;
     // Trim errors over the whole array
     begin_case("mixed_errors");
     clear_model();
+    nudge();
     model.error_p[6] = 0.4375;  model.error_n[6] = -0.6875;
     model.error_p[7] = -0.875;  model.error_n[7] = -0.5;
     model.error_p[8] = 1.0625;  model.error_n[8] = -0.1875;
@@ -406,6 +500,7 @@ module trim_tb;
     // 9 units on C9 is 18 cal LSB. The engine's roles clip, and the code stops at 15 of either sign.
     begin_case("clamp_at_15");
     clear_model();
+    nudge();
     model.error_p[10] = -9.0;
     run_trim();
     check_trim(0, 1'b0);
@@ -419,6 +514,7 @@ module trim_tb;
     // C7 leaves 0.375 cal LSB, which lifts C8's 15.125 to 15.5. Its code clamps at 15 and leaves 0.5 for C9. Equal
     // errors on both sides keep the two totals alike, so the measured errors stay on the dither's grid.
     clear_model();
+    nudge();
     model.error_p[8] = -0.09375; model.error_n[8] = -0.09375;
     model.error_p[9] = -3.875;   model.error_n[9] = -3.875;
     run_trim();
@@ -464,7 +560,6 @@ module trim_tb;
     // whole frame.
     begin_case("fall_aborts_trim");
     small_errors();
-    dither = 1'b1;
     start_trim();
     begin
       int bound;
@@ -519,7 +614,7 @@ module trim_tb;
     check(data == 10'd0 && !dvalid && trim_out == 25'd0 && !trim_done,
           $sformatf("after reset data %0d dvalid %b trim_out %h trim_done %b", data, dvalid, trim_out, trim_done));
     check(smp == 1'b0 && rst == 1'b0 && hold == 1'b0 && pre == 1'b0 && dp == 11'd0 && calp == 20'd0 &&
-          caln == 20'd0, "control outputs not at their reset levels");
+          caln == 20'd0 && dth == 3'd0, "control outputs not at their reset levels");
     repeat (3) @(posedge clk);
     @(negedge clk);
     edges = 0;
@@ -539,17 +634,26 @@ module trim_tb;
     #3;
     rst_n = 1'b0;
     #1;
-    check(data == 10'd0 && !dvalid && trim_out == 25'd0 && !trim_done && !dut.meas, "trim state left after reset");
+    check(data == 10'd0 && !dvalid && trim_out == 25'd0 && !trim_done && !dut.meas && dth == 3'd0,
+          "trim state left after reset");
     repeat (3) @(posedge clk);
     @(negedge clk);
     edges = 0;
     measurements = 0;
     foreach (taken[i])
       taken[i] = 0;
+    clear_levels();
     rst_n = 1'b1;
     finish_trim();
     check(first_meas_edge == START_CYCLES + 1, $sformatf("trim after the reset began at edge %0d", first_meas_edge));
     check_trim(0, 1'b1);
+    end_case();
+
+    // Check DTH over the whole bench
+    begin_case("dth_low_outside_search");
+    $display("  %0d cycles in reset, in conversion frames or with RST on, DTH high in %0d", dth_checks, dth_failures);
+    check(dth_checks > 10000, $sformatf("only %0d cycles checked", dth_checks));
+    check(dth_failures == 0, $sformatf("DTH high in %0d of %0d cycles", dth_failures, dth_checks));
     end_case();
 
     $display("bench done: %0d failures", total_failures);

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -167,3 +168,43 @@ def test_trim_staircase_rejects_bad_input():
         measure.trim_staircase(0, [1024], [0.99], CAL_BITS_LSB, CAL_BITS_LSB)
     with pytest.raises(measure.MeasureError):
         measure.trim_staircase(1 << 25, [64], [0.1], CAL_BITS_LSB, CAL_BITS_LSB)
+
+
+# Dither weights
+
+UNITS = [1, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512]
+
+
+def dithered_array():
+    """An ideal array whose D holds 8 units, one of them to K; K's fixed part is cut by the 7/8 unit that D
+    puts in series, so everything besides CA on K still weighs 78 units."""
+    capacitors = []
+    for side in "pn":
+        capacitors += [(f"x{side}", f"b{side}{index}", float(units)) for index, units in enumerate(UNITS)]
+        capacitors += [(f"k{side}", f"c{side}{4 * cap + bit}", float(2 ** bit)) for cap in range(5) for bit in range(4)]
+        capacitors += [(f"x{side}", f"k{side}", 78.0), (f"k{side}", "vss", 3.0 - 7 / 8), (f"k{side}", f"d{side}", 1.0)]
+        capacitors += [(f"d{side}", f"t{side}{bit}", float(2 ** bit)) for bit in range(3)]
+    return capacitors
+
+
+def test_dither_plates_weigh_eighths_of_a_cal_unit():
+    weights = measure.array_weights(dithered_array())
+    unit = weights["p"]["cal"][0][0]
+    assert [value / unit for value in weights["p"]["dither"]] == pytest.approx([0.125, 0.25, 0.5], rel=1e-9)
+    main, cal_p, _ = measure.lsb_weights(weights)
+    assert main == pytest.approx([float(units) for units in UNITS], rel=1e-9)
+    assert cal_p[0] == pytest.approx([0.25, 0.5, 1.0, 2.0], rel=1e-9)
+
+
+def test_dither_parameters_share_the_cal_units():
+    parameters = blocks.array_parameters(dithered_array())
+    assert [parameters[f"array_dith[{bit}]"] / parameters["array_cal_p[0]"] for bit in range(3)] == \
+        pytest.approx([0.125, 0.25, 0.5], rel=1e-9)
+    assert blocks.weights_of(parameters)["p"]["dither"] == [parameters[f"array_dith[{bit}]"] for bit in range(3)]
+
+
+def test_dither_parameters_need_the_plates():
+    plain = [capacitor for capacitor in dithered_array() if "dp" not in capacitor[:2]]
+    assert "dither" not in measure.array_weights(plain)["p"]
+    with pytest.raises(measure.MeasureError):
+        blocks.array_parameters(plain)

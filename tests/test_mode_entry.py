@@ -3,11 +3,8 @@
 import sys
 from pathlib import Path
 
-import pytest
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import measure  # noqa: E402
 import mode_entry  # noqa: E402
 
 
@@ -31,20 +28,6 @@ def test_stress_pairs_cover_every_cal_device():
     assert len(set(names)) == len(names)
     gates = {gate for name, gate, _ in mode_entry.stress_pairs() if name.startswith("cal_n7_sn1")}
     assert gates == {"xdut.seln7"}
-
-
-def test_worst_in_both_orders():
-    assert mode_entry.worst({"a": 1.2, "b": 1.5}, ["a", "b"]) == "b"
-    assert mode_entry.worst({"a": 1.5, "b": 1.2}, ["a", "b"]) == "a"
-
-
-def test_worst_refuses_missing_values():
-    with pytest.raises(measure.MeasureError):
-        mode_entry.worst({"a": 1.2}, ["a", "b"])
-    with pytest.raises(measure.MeasureError):
-        mode_entry.worst({"a": float("nan")}, ["a"])
-    with pytest.raises(measure.MeasureError):
-        mode_entry.worst({}, [])
 
 
 def test_moments_read_the_time_of_each_maximum():

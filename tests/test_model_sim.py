@@ -25,7 +25,8 @@ TYPICAL_NOISE = 0.1e-3
 
 
 def ideal_parameters():
-    """Binary weights with cal steps of 0.25 LSB, attenuation 0.81, and no offset, noise or leakage.
+    """Binary weights with cal steps of 0.25 LSB, dither plates of 1/8, 1/4 and 1/2 cal step, attenuation 0.81, and no
+    offset, noise or leakage.
 
     kT/C follows the temperature, so it sits 0.15 K above absolute zero."""
     parameters = {"vref": 1.0, "temp": -273.0, "vcm": 0.6, "array_cx": 2.2e-12, "comp_cin": 0.516e-12,
@@ -43,6 +44,8 @@ def with_weights(parameters, errors, cal_step):
             changed[f"array_main_{side}[{index}]"] = (units + errors.get(index, 0.0)) / 1024
         for bit in range(20):
             changed[f"array_cal_{side}[{bit}]"] = 2 * cal_step * 2 ** (bit % 4) / 1024
+    for bit in range(3):
+        changed[f"array_dith[{bit}]"] = 2 * cal_step * 2 ** bit / 8 / 1024
     return changed
 
 
@@ -97,10 +100,14 @@ def test_job_counts_and_garbled_jobs():
 
 
 def test_out_file_parses_and_garbled_output_fails():
-    text = "trim_out 33\ncode 512 0.125000\ncode 7 -0.500000\ncycles 99\ndone\n"
+    text = "trim_out 33\ntrim_cycles 9756\ncode 512 0.125000\ncode 7 -0.500000\ncycles 99\ndone\n"
     results = model_sim.parse(text, 1, 2)
     assert results["trim_out"] == 33 and results["codes"] == [(512, 0.125), (7, -0.5)] and results["cycles"] == 99
+    assert results["trim_cycles"] == [9756]
     for bad, trims, conversions in ((text.replace("done\n", ""), 1, 2), (text, 0, 2), (text, 1, 3),
+                                    (text.replace("trim_cycles 9756\n", ""), 1, 2),
+                                    ("trim_cycles 9756\n" + text.replace("trim_cycles 9756\n", ""), 1, 2),
+                                    (text.replace("trim_cycles 9756", "trim_cycles 9756\ntrim_cycles 9756"), 1, 2),
                                     (text.replace("code 7", "code 1024"), 1, 2),
                                     (text.replace("0.125000", "nan"), 1, 2),
                                     (text.replace("cycles 99\n", ""), 1, 2),
@@ -118,6 +125,7 @@ module model_probe;
   logic [10:0] dp = 11'd0, dn = 11'd0;
   logic [19:0] calp = 20'd0, caln = 20'd0;
   logic [19:0] selp = 20'd0, seln = 20'd0;
+  logic [2:0] dth = 3'd0;
   real vinp = 0.5, vinn = 0.5;
   logic dout;
   string path;
@@ -273,7 +281,27 @@ def test_set_cal_plate_samples_its_share_of_vinp(tmp_path, side, ratio):
     assert abs(moved[other]) < 1e-9
 
 
-@pytest.mark.parametrize("change", ["unknown", "missing", "twice", "garbled", "seed", "negative_weight"])
+def test_dither_plates_drive_xp_alone(tmp_path):
+    parameters = ideal_parameters()
+    parameters["temp"] = COLD
+    steps = [*SETTLED, "dp = 11'd0;", "#200 show(\"low\");", "dth = 3'b101;", "#200 show(\"set\");",
+             "hold = 0; smp = 1; vinp = 0.3; vinn = 0.7;", "#400 show(\"track\");", "dth = 3'b000;",
+             "#400 show(\"cleared\");"]
+    shown = probe(tmp_path, parameters, steps)
+    step = attenuation(parameters) * (parameters["array_dith[0]"] + parameters["array_dith[2]"]) * parameters["vref"]
+    low, selected, track, cleared = (shown[name][0] for name in ("low", "set", "track", "cleared"))
+    print(f"DTH 101 moved XP by {(selected[0] - low[0]) * 1e3:.4f} mV against {step * 1e3:.4f} mV, and back by "
+          f"{(track[0] - cleared[0]) * 1e3:.4f} mV while the plates tracked")
+    assert selected[0] - low[0] == pytest.approx(step, rel=1e-6)
+    assert selected[1] == pytest.approx(low[1], abs=1e-12)
+
+    # The dither plates follow DTH while the main plates track, and never the input
+    assert track[0] - cleared[0] == pytest.approx(step, rel=1e-6)
+    assert track[1] == pytest.approx(cleared[1], abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["unknown", "missing", "missing_dither", "twice", "garbled", "seed",
+                                    "negative_weight", "negative_dither"])
 def test_model_refuses_bad_parameter_files(tmp_path, change):
     parameters = ideal_parameters()
     path = tmp_path / "probe.params"
@@ -283,13 +311,17 @@ def test_model_refuses_bad_parameter_files(tmp_path, change):
         lines.append("comp_gain 2.0")
     elif change == "missing":
         lines = [line for line in lines if not line.startswith("array_cal_n[19] ")]
+    elif change == "missing_dither":
+        lines = [line for line in lines if not line.startswith("array_dith[2] ")]
+    elif change == "negative_dither":
+        lines = [line.replace("array_dith[0] ", "array_dith[0] -") for line in lines]
     elif change == "twice":
         lines.append("vcm 0.5")
     elif change == "garbled":
         lines = [line.replace("vcm 0.6", "vcm 0.6V") for line in lines]
     elif change == "seed":
         lines = [line.replace("seed 1", "seed 1.5") for line in lines]
-    else:
+    elif change == "negative_weight":
         lines = [line.replace("array_main_p[4] ", "array_main_p[4] -") for line in lines]
     bench = tmp_path / "model_probe.sv"
     bench.write_text(PROBE.replace("STEPS", "#1;"))
@@ -368,15 +400,8 @@ def test_harness_refuses_a_garbled_job(program, tmp_path):
 TRIM_SEEDS = 10
 
 
-NOISE_CASES = [
-    pytest.param(0.0, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: with no noise every pair gives the same role floors, so averaging leaves up "
-                            "to half a cal LSB in each measured error; the next capacitor is measured against the "
-                            "trimmed sum that holds it, so C5's error reaches C9's code eightfold")),
-    TYPICAL_NOISE]
-
-
-@pytest.mark.parametrize("noise", NOISE_CASES)
+# The dither levels move each role's floor without any comparator noise, so the noiseless die trims as well
+@pytest.mark.parametrize("noise", [0.0, TYPICAL_NOISE / 2, TYPICAL_NOISE])
 def test_trim_matches_the_walk(program, tmp_path, noise):
     gaps = []
     for seed in range(1, TRIM_SEEDS + 1):

@@ -245,3 +245,31 @@ def test_residue_summary_rejects_garbled_input():
     with pytest.raises(measure.MeasureError):
         measure.residue_summary([0.1, 0.2, 0.3], [0.0, 0.1])
 
+
+
+# Found against computed codes
+
+def test_trim_gaps_are_found_less_computed():
+    assert measure.trim_gaps([1, -2, 0, 15, -3], [0, -2, 1, 13, -1]) == [1, 0, -1, 2, -2]
+
+
+def test_trim_gap_summary_known_answer():
+    gaps = [[1, 0, 0, 0, 2], [-1, 0, 0, 1, -1], [0, 0, 3, 0, -2], [0, 0, -1, 0, 0]]
+    summary = measure.trim_gap_summary(gaps)
+    assert summary["mean"] == pytest.approx([0.0, 0.0, 0.5, 0.25, -0.25])
+    assert summary["rms"] == pytest.approx([0.5 ** 0.5, 0.0, 2.5 ** 0.5, 0.5, 2.25 ** 0.5])
+    assert summary["c9_misses"] == 2
+    assert measure.trim_gap_summary(gaps, allowed=2)["c9_misses"] == 0
+
+
+def test_trim_gaps_reject_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gaps([0, 0, 0, 0], [0, 0, 0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gaps([0, 0, 0, 0, 16], [0, 0, 0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gaps([0, 0, 0, 0, 0.5], [0, 0, 0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gap_summary([])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gap_summary([[0, 0, 0, 0]])

@@ -7,7 +7,7 @@ binary capacitor DAC of 1024 unit capacitors a side and converts in 16 cycles of
 against the sum of the capacitors below it, with its own comparator, and hands you 25 code bits to store and apply.
 
 The macro draws 43.4 uW at 1.2 V and 27 C (analog blocks and reference, logic excluded). Its drawn capacitor array
-measures 193.76 um by 140.96 um.
+measures 193.76 um by 143.36 um with the dither plates.
 
 ## Pins
 
@@ -61,6 +61,15 @@ settle before the codes do. In the converter's runs, with VDD ramped from 0 V in
 later, the first code within 1 LSB of the settled one came with the DVALID at 1.220 us at every corner (startup).
 Discard the first frame after power-up.
 
+### Power-up order
+
+Bring VDD up first, and keep VREF at most VDD + 0.3 V at all times, also while VDD ramps and when it is switched off.
+The pull-ups of the plate drivers have their sources on VREF and their wells on VDD, so a VREF above VDD forward-biases
+their source-to-well junctions and drives current from VREF into VDD (milliamperes with VDD at 0 V and VREF at 1.0 V).
+With VDD ramped from 0 V over 10 us and VREF following it at min(1.0 V, VDD + 0.3 V) through 20 ohm, the largest VREF
+current was 6.8 uA at tt, 7.5 uA at ss_cold and 114 uA at ff_hot (bench power_up, schematic with the extracted array),
+against the 3 to 4.6 mA that the cycle-15 precharge draws from VREF in the same runs.
+
 ## Trim
 
 The trim sets the cal codes of C5 to C9 at 27 C and 1.2 V, once, and the codes then hold over the whole range of
@@ -81,19 +90,23 @@ samples in trim mode.
    edges of CLK, then release it. The inputs are not used during the trim; keep them within the common-mode range.
 2. Raise TRIM_MODE. The sequencer starts no earlier than 160 cycles (10 us) after the release of reset, which lets
    VCM settle (over 30 of its time constants at the slowest corner); you may raise TRIM_MODE at once.
-3. Wait for TRIM_DONE. With TRIM_MODE high from reset it rises 4,159 cycles (260 us) after the release of reset;
-   raised later, TRIM_MODE takes 3 cycles through its synchroniser, and the trim then takes 3,996 cycles (250 us).
-   Give the tester a limit of 5,000 cycles and fail a part that does not reach TRIM_DONE within it.
+3. Wait for TRIM_DONE. With TRIM_MODE high from reset it rises 9,759 cycles (610 us) after the release of reset;
+   raised later, TRIM_MODE takes 3 cycles through its synchroniser, and the trim then takes 9,596 cycles (600 us).
+   Give the tester a limit of 12,000 cycles and fail a part that does not reach TRIM_DONE within it.
 4. Read TRIM_OUT[24:0] and store the 25 bits in the chip's non-volatile memory.
 5. Lower TRIM_MODE, and drive TRIM_IN with the stored bits from then on, whenever the part is powered. Conversions run
    with whatever TRIM_IN holds, also while TRIM_MODE stays high after TRIM_DONE.
 
-For each capacitor, from C5 up to C9, the sequencer runs 16 pairs of measurements. In the first role of a pair the
-capacitor is preset high against the lower group, released and swapped, and its cal array searched until the
-comparator nulls the residue; the second role swaps the two. The difference of the two results cancels the
-comparator's offset and the reset's charge injection. The sequencer sums the 16 differences, adds the remainder that
-the capacitors below it left, rounds to the nearest code and carries the new remainder upward, so that each trimmed
-capacitor comes to its binary multiple of the bottom group (C0 to C4 and the dummy).
+For each capacitor, from C5 up to C9, the sequencer runs a number of pairs of measurements: 64 for C5 and C6, 32 for
+C7 and 16 for C8 and C9, since the carry weighs the lower capacitors' errors 8, 4 and 2 times into C9's code. In the
+first role of a pair the capacitor is preset high against the lower group, released and swapped, and its cal array
+searched until the comparator nulls the residue; the second role swaps the two. The difference of the two results
+cancels the comparator's offset and the reset's charge injection. Each search resolves whole cal steps, so three
+dither plates on the P side (an eighth, a quarter and a half of a cal step) step with the swap by a level that cycles
+through the eight eighths across the pairs, the same in both roles of a pair. The averaged difference then resolves a
+small fraction of a cal step without relying on the comparator's noise. The sequencer sums the differences, adds the
+remainder that the capacitors below it left, rounds to the nearest code and carries the new remainder upward, so that
+each trimmed capacitor comes to its binary multiple of the bottom group (C0 to C4 and the dummy).
 
 ### Codes at the end of the range
 
@@ -109,7 +122,7 @@ range points to a defect: screen such a part with a linearity test.
 |---|---|
 | TRIM_MODE falls during a trim | The trim stops, TRIM_OUT reads 0 and TRIM_DONE stays low. Conversions resume, and the first DVALID after that ends a whole frame. Raise TRIM_MODE again to restart from C5. |
 | TRIM_MODE rises again after a trim | TRIM_OUT and TRIM_DONE clear, and the trim restarts from C5. |
-| RST_N falls during a conversion | Every output goes to its reset value at once: DATA 0, DVALID low, TRIM_OUT 0, TRIM_DONE low. The first DVALID after release ends a whole frame. |
+| RST_N falls during a conversion | Every output goes to its reset value at once: DATA 0, DVALID low, TRIM_OUT 0, TRIM_DONE low. Every sampling, reset and precharge switch opens and the plate drivers let go, so the plates and top plates keep their charge while RST_N is low. The first edge after release starts a whole cycle 15, and the first DVALID after release ends a whole frame. |
 | TRIM_IN changes during a conversion | TRIM_IN is taken at edge 0 of each frame, together with the choice of the cal plates that sample, so the conversion in progress keeps the codes that it started with and the next frame uses the new ones. |
 | TRIM_MODE is high | No cal plate samples, also in the conversion frames that run before the trim starts and after TRIM_DONE. The plates sample again from the first frame that starts after TRIM_MODE falls. Only in the first frame after a reset release with TRIM_MODE already high do the plates sample, for the three edges that the synchroniser takes. |
 
@@ -124,31 +137,33 @@ The converter, trim and block runs simulate the blocks' schematics with the capa
 layout; the SNDR and the pattern over mismatch seeds come from the real-number model, whose parameters come from block
 runs at the same corner. Corners: tt (1.2 V, 27 C); ss_cold (slow devices, 1.08 V, -40 C, worst-case resistors and
 capacitors); ff_hot (fast devices, 1.32 V, 125 C, best-case resistors and capacitors). The README's results table
-names the run behind every figure: CI is the clean-clone run of the gain-true trim, CI-1 the run before it, D the
-converter at tt, P the model on the converter's own mismatch samples. An empty cell was not recorded by those runs.
+names the run behind every figure: R are the single benches of the dithered trim, CI-2 the clean-clone run of the
+gain-true trim before it (the figures of a row not run again), CI-1 the run before that, P the model on the
+converter's own mismatch samples. An empty cell was not recorded by those runs.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (CI), trim codes from the model |
-| Worst residue error of the pattern, offset removed | 0.11 LSB | 0.10 LSB | 0.29 LSB | transistors (CI) |
-| Gain of the residues over the span | +0.06 LSB | +0.11 LSB | -0.44 LSB | transistors (CI) |
-| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (CI) |
-| Seeds with a code of the pattern beyond 1 LSB, trimmed and untrimmed | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (CI) |
-| Gain of the residues, rms over 100 seeds, trimmed and untrimmed | 0.13 and 0.12 LSB | 0.17 and 0.17 LSB | 0.49 and 0.50 LSB | model (CI) |
-| Offset that the trim word moves, typical and worst of 100 seeds | 0.012 and 0.146 LSB | 0.011 and 0.143 LSB | 0.013 and 0.147 LSB | model (CI) |
-| Sampled against driven weight of a set cal plate, worst bit | 0.44% | 0.97% | 1.13% | schematic (CI) |
-| SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.1 dB | 60.7 dB | model (CI) |
-| SNDR before trim, the same seeds | 61.1 dB | 61.1 dB | 60.8 dB | model (CI) |
-| Input current while tracking, VINP and VINN, input at full scale | 211 and 213 nA | 134 and 134 nA | 511 and 479 nA | schematic (CI) |
-| Power, analog and reference | 43.4 uW | 33.2 uW | 66.5 uW | transistors (CI) |
-| Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic (CI) |
-| Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic (CI) |
+| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (R at tt, CI-2), trim codes from the model |
+| Worst residue error of the pattern, offset removed | 0.03 LSB | 0.10 LSB | 0.29 LSB | transistors (R at tt, CI-2) |
+| Gain of the residues over the span | -0.07 LSB | +0.11 LSB | -0.44 LSB | transistors (R at tt, CI-2) |
+| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (R at tt, CI-2) |
+| Seeds with a code of the pattern beyond 1 LSB, trimmed and untrimmed | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
+| Seeds with C9's trim code beyond 1 cal LSB of the computed one, at the model's and at half its comparator noise | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
+| Gain of the residues, rms over 100 seeds, trimmed and untrimmed | 0.13 and 0.13 LSB | 0.16 and 0.18 LSB | 0.52 and 0.50 LSB | model (R) |
+| Offset that the trim word moves, worst of 100 seeds | 0.145 LSB | 0.141 LSB | 0.151 LSB | model (R) |
+| Sampled against driven weight of a set cal plate, worst bit | 0.59% | 0.97% | 1.13% | schematic (R at tt, CI-2) |
+| SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.1 dB | 60.8 dB | model (R) |
+| SNDR before trim, the same seeds | 61.0 dB | 60.9 dB | 60.7 dB | model (R) |
+| Input current while tracking, VINP and VINN, input at full scale | 211 and 213 nA | 134 and 134 nA | 511 and 479 nA | schematic (CI-2) |
+| Power, analog and reference | 43.4 uW | 33.2 uW | 66.5 uW | transistors (R at tt, CI-2) |
+| Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic (CI-2) |
+| Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic (CI-2) |
 | Comparator offset, sigma of 30 samples | 0.93 mV | | | schematic (CI-1) |
 | VCM time constant | 0.20 us | 0.32 us | | schematic (the model's block runs) |
-| Start-up, VDD ramp to first good code | 1.220 us | 1.220 us | 1.220 us | transistors (CI) |
+| Start-up, VDD ramp to first good code | 1.220 us | 1.220 us | 1.220 us | transistors (R at tt, CI-2) |
 
 Your source must deliver the input's tracking current through its own impedance: with 1 kohm a side the leakage of
-the input at ff, 125 C and 1.08 V moves a full-scale input by 0.169 LSB (input_leakage, CI). On the model of two
+the input at ff, 125 C and 1.08 V moves a full-scale input by 0.178 LSB (input_leakage, R). On the model of two
 fixed-seed mismatch samples of the converter (P), trimmed by the sequencer on each sample's own array, every code of
 the pattern is exact, the worst residue error after offset removal is 0.085 LSB, and the trim word leaves the gain
 where it was once its own correction of the DAC's steps is taken off.

@@ -791,3 +791,93 @@ bootstrapped to about VCM + VDD as RST rises, and in a cycle 15 that follows a c
 XN can stand far from VCM until the reset switch has pulled it in. The bench now prints the moment of the peak, so the
 next run can say which mode change sets it; the slower precharge edge that the comparator's change brings acts on the
 same instant.
+
+## Trim precision
+
+The model bench's trim put C9's code 2 cal LSB from the code that trim_walk computes from the same die's capacitances
+on 8 of 100 seeds at tt. Each role's search resolves whole cal steps, and the comparator's noise (about 0.23 cal LSB
+rms) is too small to dither that rounding, so each averaged difference was off by about 0.085 cal LSB rms, and the
+carry sums these into C9 as 8 q5 + 4 q6 + 2 q7 + q8 + q9.
+
+The measurement now dithers its threshold. A node DP on the P side couples to KP through one unit and carries plates
+of 1, 2 and 4 units, so a plate of one unit weighs about an eighth of a cal step. The N side holds the same structure
+with its plates at VSS, so both K nodes carry the same load. DP is tied to VSS while RST is on and the plates are held
+low, so they inject charge only when they step with the role's swap. Their drivers and the switch on DP sit in
+huscal_cal_sw; a delayed copy of RST orders the edges, so DP never goes below VSS with its switch closed. The sequencer
+cycles the level through the eight eighths across each capacitor's pairs, the same level in both roles of a pair, and
+runs 64 pairs for C5 and C6, 32 for C7 and 16 for C8 and C9 (192 pairs, 9,596 cycles). A pair-count comparison on the
+ss_cold seeds' trim parameters put the misses at 6, 21 and 24 of 100 with 16 undithered pairs at the model's noise,
+half of it and none; 2, 0 and 0 with 16 dithered pairs; 1, 0 and 0 with 32/32/16/8/8; and 0, 0 and 0 with the chosen
+counts (0 and 1 at two and three times the noise). The scratch comparison was run outside the project.
+
+With the extracted dither weights (0.126, 0.259 and 0.528 cal steps at tt, `signoff run signoff/array.toml`), the
+model bench gave no seed with C9 more than 1 cal LSB off at tt, ss_cold and ff_hot, with the model's comparator noise
+and with half of it (rows trim_c9_code and trim_c9_code_half_noise, `signoff sim signoff/huscal.toml model --corner
+CORNER --out build/h2-model`, model). The rms of found minus computed codes was 0, 0.14, 0.28, 0.39 and 0.53 cal LSB
+for C5 to C9 at tt, every mean within 0.05.
+
+### Dither plates in the drawn array
+
+A tie of DP down to Metal5 drawn across a whole plate coupled about 0.5 fF into each dither plate beside it, which made
+the one-unit plate 0.114 cal step (9% low) while the others came out 1% and 3% high. A tie that covers only its two
+vias brought it to 0.126. Placed one pitch from the cal strip, the coupling unit's bottom plate (DP) took 0.47 fF from
+a plate of C9's cal array; moved by one sheet gap it takes 0.11 fF. A first try at that move overlapped the cal plate
+and shorted CP18 to DP, which the extraction showed. The array grew from 140.96 um to 143.36 um in height.
+
+### Order of the dither edges
+
+With a 2 um starved NMOS in the delay of RST, the switch on DP closed only 0.31 ns after the largest dither plate fell
+at tt. A 4 um length gives 0.89 to 1.09 ns over the corners (dither_step, schematic with the extracted array).
+
+### Benches that the longer trim outran
+
+The Icarus reset test bounded its whole trim at 2,000 cycles, shorter even than the old 4,000-cycle trim, so the trim
+never finished there; the bound is now 12,000 cycles. The cosimulation map ran the 620 us trim with a 0.5 ns step cap
+for 7.7 minutes; a 4 ns cap gives the same measures in 2.2 minutes. The logic bench's ends_of_range case expected an
+exact code for an input whose last decision sat 48 uV from a threshold against 100 uV of noise, and had passed only
+through the noise draw; it now accepts the codes between the thresholds 4 sigma of noise above and below.
+
+## Turn-off of the bootstrapped switch
+
+When SMP fell, XMOC in huscal_boot saw 1.770 V from drain to source at ss_cold and 1.711 V at ff_hot: G's pull-down and
+CB's pull-down fired together while XMON still fed CT into G, and XMIN loaded the input through XMCL on the way down.
+XMIN and XMPF now take their gate from a node GC of their own, fed from CT by XMONC and pulled down first through a
+wide cascode (XMCC) over a narrow device (XMCF). G's pull-down waits on XMOD, gated by the delayed SMPBD, so G falls
+only after GC. XMOC now sees 1.453 V at ss_cold and 1.330 V at ff_hot (switch_stress, schematic). A first split made
+GC lag G at turn-on, and XMPS and XMCL reached 1.58 V until XMCL was widened to 2 um; early cascode sizes put 1.60 to
+1.63 V on the GC pull-down at ss_cold, which the wide cascode over a narrow bottom device brought to 1.515 V. The boost
+is 32 mV lower while on, and track_step at ff_hot reads 0.073 LSB against 0.065 with the old cell.
+
+The reset gate generator has the same structure and shows the same crowbar on XMROC, 1.572 V at tt and 1.564 V at
+ff_hot. That is inside 1.65 V and was left as it is, with about 80 mV of margin.
+
+### Bulk pairs of the bootstrapped switches
+
+switch_stress checks every pair of gate, drain, source and bulk of every device of one side's huscal_boot and reset
+gate generator over three frames with the input at either end of full scale. The bulk pairs of the bootstrapped NMOS
+switches read 2.041 V at tt, 1.960 V at ss_cold and 2.110 V at ff_hot: gate-to-bulk while on (the boost above the
+input, against the substrate) and drain-to-bulk of the pull-down on the boosted gate. With the channel inverted the
+oxide sees the gate-to-channel voltage, which the pairs of gate, drain and source bound (1.572 V at tt). The row over
+every terminal pair stands on the pending list; an isolated well or a lower boost would be needed to meet it.
+
+## Power-up order
+
+The pull-ups of the plate drivers have their sources on VREF and their wells on VDD, so VREF ahead of VDD drives current
+into VDD through the source-to-well junctions. The datasheet now states the order (VDD first, VREF at most VDD + 0.3 V),
+and power_up ramps VDD over 10 us with VREF following it within that rule: the largest VREF current is 6.8 uA at tt,
+7.5 uA at ss_cold and 114 uA at ff_hot, where 29.7 uA flows already at 10 ns with VDD near 0 V and VREF at 0.3 V
+(schematic with the extracted array).
+
+## Bench repairs
+
+The forced-offset variant of the converter and the MSB trim bench copied the comparator from cells/ to shift its input
+device, which would have bypassed the comparator once it is drawn. It now puts a source in series with the
+comparator's positive input inside a copy of huscal_core and keeps the comparator of the supplied netlist. The
+plate-drive block run held the N side's top plate and K at a fixed 0.7 V; ideal buffers now hold them at the corner's
+VCM. The cell files lost the lines of results under their titles, whose figures stand in the datasheet and README.
+
+`make converter`, tried on a clean clone, printed nothing for 24 minutes while signoff sim ran the pattern at tt and
+both mismatch samples, and then ended in a bare make error because a listed miss made signoff sim exit non-zero. The
+target now runs the pattern at tt alone through benches/run_bench.sh, which follows the bench's own log (each long
+ngspice run with its simulated time and its run time) and ends with the rows, the run folder and what the exit status
+means. The mismatch samples have their own target, `make converter-mismatch`.

@@ -881,3 +881,24 @@ both mismatch samples, and then ended in a bare make error because a listed miss
 target now runs the pattern at tt alone through benches/run_bench.sh, which follows the bench's own log (each long
 ngspice run with its simulated time and its run time) and ends with the rows, the run folder and what the exit status
 means. The mismatch samples have their own target, `make converter-mismatch`.
+
+### Reset state with every switch open
+
+The trace of the first mode_entry run put the 1.671 V between the N side's reset gate and XN in the reset hold: the
+logic held PRE high with RST low, so every plate was precharged to VREF while X floated, and with the input at full
+scale the N plates rose from VSS and took XN to 1.654 V. RST must stay low in reset, since the reset gate's capacitor
+charges only then, so the reset state now holds PRE, HOLD and SMP low as well: every switch opens and the plates keep
+their charge until the first edge after the release starts a whole cycle 15. The second run (`signoff sim
+signoff/huscal.toml mode_entry --corner ff_hot --out build/lead-mode`, 44 minutes on a loaded machine, schematic with
+the extracted array) read at most 1.6803 V over the pairs of gate, drain and source, now from drain to source of
+XMROC, the P side's reset gate pull-down, at 16.55 us, as RST_N falls at the last of its four frame phases. That is
+the crowbar that the bootstrapped switch had at turn-off (XMRON still feeding RCT into GR while XMROC pulls it down),
+which the ordered turn-off of huscal_boot does not reach yet in the reset gate generator; the row stays on the pending
+list. The cal sampling switches stayed within 1.604 V, and the bulk pairs reached 2.073 V (gate-to-bulk of XMRIN).
+
+### The pipe to ngspice
+
+The second mode_entry run stopped with both processes asleep after its transient. The bench wrote its block of
+measures over every terminal pair into ngspice's input while ngspice, printing their results, filled the output pipe
+that the bench would read only after writing: each waited on the other. A thread of its own now writes the lines while
+the bench reads, and tests/test_simulate.py sends 3,000 lines through a session, which the old code could not.

@@ -269,7 +269,7 @@ come with power-down and the background mode are not built yet.
      - SELP is the magnitude bit with a positive sign, SELN the magnitude bit with a negative sign.
      - ``tb/logic_bench.sv`` case ``sel_follows_sign``; bench ``cal_sample`` (every bit of both sides, row
        ``cal_sample``); row ``trim_gain_change`` on transistors (sample 1 has negative codes, sample 2 positive)
-       and ``trim_gain_change_mixed`` (a word of both signs on the nominal die).
+       and ``make converter-mixed`` (a word of both signs on the nominal die, outside CI, 0.0057 LSB of span).
 
 Review of the landed design
 ===========================

@@ -28,6 +28,7 @@ block runs at the same corner on the same extracted array, and the logic rows fr
 row says samples. Each figure names its run:
 
 - R: single benches on the tree of the dithered trim, before its commit: `make converter` (tt), `signoff sim
+  signoff/huscal.toml converter --corner CORNER --samples 0` at ss_cold and ff_hot, `signoff sim
   signoff/huscal.toml model --corner CORNER` at each corner, `signoff sim signoff/huscal.toml msb_trim --corner tt
   --samples 2 -j 2`, `signoff sim signoff/huscal.toml mode_entry --corner ff_hot`, `make flow`, `signoff run
   signoff/array.toml`, and `signoff sim signoff/huscal.toml BENCH --corner CORNER` for switch_stress, power_up,
@@ -41,10 +42,10 @@ Rows of the specification:
 | Row | Limit | tt | ss_cold | ff_hot | Run, source |
 |---|---|---|---|---|---|
 | code_error_typ | 1 LSB at tt | 0 LSB | | | R; transistors, trim codes from trim_seq on the model |
-| code_error_corners | 3 LSB | 0 LSB | 0 LSB | 0 LSB | R at tt, CI-2 at ss_cold and ff_hot; transistors, codes found at 27 C and 1.2 V |
-| power | 100 uW at tt | 43.39 uW | 33.23 uW | 66.51 uW | R at tt, CI-2 at ss_cold and ff_hot; transistors |
-| model_agreement | 1 LSB | 0 LSB | 0 LSB | 0 LSB | R at tt, CI-2; model against transistors |
-| offset (reported) | none | 0 LSB | 0 LSB | 0 LSB | R at tt, CI-2; transistors |
+| code_error_corners | 3 LSB | 0 LSB | 0 LSB | 0 LSB | R; transistors, codes found at 27 C and 1.2 V |
+| power | 100 uW at tt | 43.39 uW | 33.24 uW | 66.57 uW | R; transistors |
+| model_agreement | 1 LSB | 0 LSB | 0 LSB | 0 LSB | R; model against transistors |
+| offset (reported) | none | 0 LSB | 0 LSB | 0 LSB | R; transistors |
 | comparator_1mv | 8 ns | 2.64 ns | 3.36 ns | 2.50 ns | CI-2 (comparator unchanged); schematic |
 | comparator_noise (stretch, estimated from .noise) | 0.3 mV rms | 0.099 mV | 0.074 mV | 0.139 mV | CI-2 (comparator unchanged); schematic |
 | msb_code_on_chip (samples 1 and 2) | 1 cal LSB | 0.873, 0.122 cal LSB | | | R; transistors, one undithered pair |
@@ -74,6 +75,7 @@ The rows of the gain-true trim and the trim's precision:
 | input_leakage (1.08 V; row at ff_hot) | 0.25 LSB | | | 0.178 LSB | R; schematic |
 | vinp_tracking_current, vinn_tracking_current (reported) | none | 211, 213 nA | 134, 134 nA | 511, 479 nA | CI-2; schematic |
 | trim_gain_change (samples 1 and 2) | 0.1 LSB of span | 0.0000, 0.0002 | | | CI-2; transistors |
+| trim_gain_change on the word +2, -3, +1, -2, +3 (nominal die) | 0.1 LSB of span | 0.0057 | | | R (`make converter-mixed`); transistors |
 | mode_entry_gate_stress (gate, drain, source) | 1.65 V | | | **1.680 V** | R; transistors; listed miss in signoff/pending |
 
 The dither plates, the bootstrap's turn-off and the power-up order:
@@ -95,12 +97,12 @@ The project's other rows:
 | code_error_mismatch (samples 1 and 2) | 1 LSB | 0, 0 LSB | | | CI-2; transistors |
 | residue_error_mismatch (samples 1 and 2) | 0.5 LSB | 0.089, 0.051 LSB | | | CI-2; transistors; met on its third recorded attempt |
 | residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.058, 0.033 LSB | | | CI-2; transistors |
-| model_residue_agreement | 0.25 LSB | 0.089 LSB | 0.100 LSB | 0.077 LSB | R at tt, CI-2; model against transistors |
-| residue_error (reported, offset removed) | none | 0.034 LSB | 0.104 LSB | 0.291 LSB | R at tt, CI-2; transistors |
-| residue_gain (reported, over the span) | none | -0.070 LSB | 0.113 LSB | -0.443 LSB | R at tt, CI-2; transistors |
-| vcm_settled | 5 mV | 0.68 mV | 3.18 mV | 0.09 mV | R at tt, CI-2 |
-| startup (reported) | none | 1.220 us | 1.220 us | 1.220 us | R at tt, CI-2 |
-| converter_gate_stress (gate, drain, source of the switches' devices) | 1.65 V | 1.502 V | 1.360 V | 1.388 V | R at tt over every device; CI-2 gate against terminals only |
+| model_residue_agreement | 0.25 LSB | 0.089 LSB | 0.099 LSB | 0.083 LSB | R; model against transistors |
+| residue_error (reported, offset removed) | none | 0.034 LSB | 0.008 LSB | 0.311 LSB | R; transistors |
+| residue_gain (reported, over the span) | none | -0.070 LSB | -0.012 LSB | -0.577 LSB | R; transistors |
+| vcm_settled | 5 mV | 0.68 mV | 3.13 mV | 0.06 mV | R |
+| startup (reported) | none | 1.220 us | 1.220 us | 1.220 us | R |
+| converter_gate_stress (gate, drain, source of the switches' devices) | 1.65 V | 1.502 V | 1.418 V | 1.537 V | R; transistors |
 | comp_offset_sigma (30 samples) | 1.42 mV | 0.929 mV | | | CI-1 at d2689e4; schematic |
 | cal_step | 0.2 to 0.3 LSB | 0.241 LSB | 0.244 LSB | 0.242 LSB | R at tt, CI-2; schematic drivers, extracted array |
 | reset_ron | 2 kohm | 237 ohm | 326 ohm | 233 ohm | R at tt, CI-2; schematic |

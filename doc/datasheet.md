@@ -143,10 +143,10 @@ converter's own mismatch samples. An empty cell was not recorded by those runs.
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (R at tt, CI-2), trim codes from the model |
-| Worst residue error of the pattern, offset removed | 0.03 LSB | 0.10 LSB | 0.29 LSB | transistors (R at tt, CI-2) |
-| Gain of the residues over the span | -0.07 LSB | +0.11 LSB | -0.44 LSB | transistors (R at tt, CI-2) |
-| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (R at tt, CI-2) |
+| Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (R), trim codes from the model |
+| Worst residue error of the pattern, offset removed | 0.03 LSB | 0.01 LSB | 0.31 LSB | transistors (R) |
+| Gain of the residues over the span | -0.07 LSB | -0.01 LSB | -0.58 LSB | transistors (R) |
+| Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (R) |
 | Seeds with a code of the pattern beyond 1 LSB, trimmed and untrimmed | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
 | Seeds with C9's trim code beyond 1 cal LSB of the computed one, at the model's and at half its comparator noise | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
 | Gain of the residues, rms over 100 seeds, trimmed and untrimmed | 0.13 and 0.13 LSB | 0.16 and 0.18 LSB | 0.52 and 0.50 LSB | model (R) |
@@ -155,12 +155,12 @@ converter's own mismatch samples. An empty cell was not recorded by those runs.
 | SNDR after trim, reached by 95 of 100 mismatch seeds | 61.1 dB | 61.1 dB | 60.8 dB | model (R) |
 | SNDR before trim, the same seeds | 61.0 dB | 60.9 dB | 60.7 dB | model (R) |
 | Input current while tracking, VINP and VINN, input at full scale | 211 and 213 nA | 134 and 134 nA | 511 and 479 nA | schematic (CI-2) |
-| Power, analog and reference | 43.4 uW | 33.2 uW | 66.5 uW | transistors (R at tt, CI-2) |
+| Power, analog and reference | 43.4 uW | 33.2 uW | 66.6 uW | transistors (R) |
 | Comparator decision, 1 mV | 2.64 ns | 3.36 ns | 2.50 ns | schematic (CI-2) |
 | Comparator input noise, estimate from .noise | 0.099 mV | 0.074 mV | 0.139 mV | schematic (CI-2) |
 | Comparator offset, sigma of 30 samples | 0.93 mV | | | schematic (CI-1) |
 | VCM time constant | 0.20 us | 0.32 us | | schematic (the model's block runs) |
-| Start-up, VDD ramp to first good code | 1.220 us | 1.220 us | 1.220 us | transistors (R at tt, CI-2) |
+| Start-up, VDD ramp to first good code | 1.220 us | 1.220 us | 1.220 us | transistors (R) |
 
 Your source must deliver the input's tracking current through its own impedance: with 1 kohm a side the leakage of
 the input at ff, 125 C and 1.08 V moves a full-scale input by 0.178 LSB (input_leakage, R). On the model of two

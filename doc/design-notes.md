@@ -755,7 +755,7 @@ samples 1, 6, 8, 9, 11, 12, 14, 15 and 16 have only negative codes, the others o
 every measuring error of a lower capacitor into the targets above it, so the codes of one die tend to share a sign.
 Sample 1 (0, -1, -1, -1, -4 on C5 to C9) makes the N side sample and sample 2 (0, 0, 0, 1, 0) the P side, so the row
 trim_gain_change on the two samples covers both sides, but not in one word. `make converter-mixed` runs the nominal die
-with the word +2, -3, +1, -2, +3 and without it; it was not run yet, and signoff/pending lists it. The same probe shows
+with the word +2, -3, +1, -2, +3 and without it. The same probe shows
 the trim-precision fault that comes next: sample 1's C9 code is -4 against the computed -2, and sample 7's 7 against 6.
 
 ### Probe names of the cal sampling gates
@@ -902,3 +902,11 @@ The second mode_entry run stopped with both processes asleep after its transient
 measures over every terminal pair into ngspice's input while ngspice, printing their results, filled the output pipe
 that the bench would read only after writing: each waited on the other. A thread of its own now writes the lines while
 the bench reads, and tests/test_simulate.py sends 3,000 lines through a session, which the old code could not.
+
+### The word of both signs on transistors
+
+`make converter-mixed` (the nominal die at tt, with the word +2, -3, +1, -2, +3 and without it, schematic cells with
+the extracted array, on the tree of the dithered trim) timed out at its first limit of 60 minutes on a machine loaded
+with four other transistor runs; with 150 minutes it finished in 72. The word moved the fitted residue gain by
+-0.587 LSB of span, all of it the word's own DAC staircase: with that taken off, the gain changed by 0.0057 LSB of
+span (trim_gain_change_lsb), against 0.1. The set plates of both sides sample in one word, and the gain holds.

@@ -340,3 +340,8 @@ those of the trim, the circuits and the benches; the precharge edge comes with t
      - The target runs the pattern at tt alone, follows the bench's log and ends with the rows and the run folder;
        the README says what the exit status means, and ``make converter-mismatch`` runs the samples.
      - ``make converter`` on this tree.
+   * - D1
+     - The datasheet's ff_hot residue rows named no codes; a Known limits item described the undithered trim.
+     - minor
+     - Rows name codes 64 to 960; Known limits gives the growth at the range's ends and the dithered precision.
+     - Reading of the datasheet.

@@ -98,8 +98,8 @@ The project's other rows:
 | residue_error_mismatch (samples 1 and 2) | 0.5 LSB | 0.089, 0.051 LSB | | | CI-2; transistors; met on its third recorded attempt |
 | residue_inl_mismatch (samples 1 and 2) | 0.25 LSB | 0.058, 0.033 LSB | | | CI-2; transistors |
 | model_residue_agreement | 0.25 LSB | 0.089 LSB | 0.099 LSB | 0.083 LSB | R; model against transistors |
-| residue_error (reported, offset removed) | none | 0.034 LSB | 0.008 LSB | 0.311 LSB | R; transistors |
-| residue_gain (reported, over the span) | none | -0.070 LSB | -0.012 LSB | -0.577 LSB | R; transistors |
+| residue_error (reported; pattern codes 64 to 960 in steps of 128, offset removed) | none | 0.034 LSB | 0.008 LSB | 0.311 LSB | R; transistors |
+| residue_gain (reported; over the span, from a line fitted over the same codes) | none | -0.070 LSB | -0.012 LSB | -0.577 LSB | R; transistors |
 | vcm_settled | 5 mV | 0.68 mV | 3.13 mV | 0.06 mV | R |
 | startup (reported) | none | 1.220 us | 1.220 us | 1.220 us | R |
 | converter_gate_stress (gate, drain, source of the switches' devices) | 1.65 V | 1.502 V | 1.418 V | 1.537 V | R; transistors |

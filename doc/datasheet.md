@@ -144,8 +144,8 @@ converter's own mismatch samples. An empty cell was not recorded by those runs.
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Worst code of the eight-level pattern, offset removed | 0 LSB | 0 LSB | 0 LSB | transistors (R), trim codes from the model |
-| Worst residue error of the pattern, offset removed | 0.03 LSB | 0.01 LSB | 0.31 LSB | transistors (R) |
-| Gain of the residues over the span | -0.07 LSB | -0.01 LSB | -0.58 LSB | transistors (R) |
+| Worst residue error of the pattern (codes 64 to 960 in steps of 128), offset removed | 0.03 LSB | 0.01 LSB | 0.31 LSB | transistors (R) |
+| Gain of the residues over the span, from a line fitted over the same codes | -0.07 LSB | -0.01 LSB | -0.58 LSB | transistors (R) |
 | Offset before trim | 0 LSB | 0 LSB | 0 LSB | transistors (R) |
 | Seeds with a code of the pattern beyond 1 LSB, trimmed and untrimmed | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
 | Seeds with C9's trim code beyond 1 cal LSB of the computed one, at the model's and at half its comparator noise | 0 and 0 of 100 | 0 and 0 | 0 and 0 | model (R) |
@@ -184,10 +184,9 @@ layout/plot_layout.py draws the array from its GDS.
 ## Known limits
 
 - At ff, 125 C the comparator's input pair keeps a charge from the top plates at each decision that grows with the
-  plate's voltage. With the codes computed from the capacitances it showed as a gain of the residues of -0.54 LSB over
-  the span at 1.32 V (design notes, comparator gate current); every code of the pattern is still right, and the model
-  carries it (model_residue_agreement 0.063 LSB at ff_hot).
-- The sequencer measures each capacitor to whole cal steps, and the carry weighs each capacitor's measuring error into
-  the codes above it, so a found code can differ from the code computed from the capacitances by more than one cal
-  step (on one mismatch sample C9 came out at -4 against -2). The trim-precision work that follows dithers the
-  measurement.
+  plate's voltage (design notes, comparator gate current). It is the ff_hot gain of the residues in the table above;
+  every code of the pattern is still right, and the model carries it (model_residue_agreement 0.083 LSB at ff_hot, R).
+  The error grows faster than linearly toward the ends of the range, so near codes 0 and 1023 it is larger than the
+  line fitted over codes 64 to 960 gives.
+- The dithered measurement leaves C9's trim code 0.53, 0.51 and 0.52 cal LSB rms from the code computed from the
+  capacitances at tt, ss_cold and ff_hot, and less for the capacitors below it (model, 100 seeds, R).
